@@ -1,0 +1,3 @@
+[optics]
+m = 0.9009
+z_um = "tall"

@@ -1,0 +1,2 @@
+[optics
+m = 0.9009
