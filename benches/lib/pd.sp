@@ -16,3 +16,15 @@ bdark K A i = {50p*a} * pow(2, (temper - 27)/10)
 bpattern P 0 v = rcos(4*((time - delay)*rate - floor((time - delay)*rate)))
 + - rcos(4*((time - delay)*rate - floor((time - delay)*rate)) - 2)
 .ends
+
+* CODE PATTERN
+* Bit n of code lights element n, which starts n+1 elements after time zero, so the
+* first element is dark. Each edge is a raised cosine a quarter element long, centred
+* on the boundary between elements.
+.func codebit(code, n) {n < 0 ? 0 : floor(code/pow(2, n)) - 2*floor(code/pow(2, n + 1))}
+
+.subckt codepattern P rate=25k delay=0 code=0
+bpattern P 0 v = codebit(code, floor((time - delay)*rate + 0.5) - 2)
++ + (codebit(code, floor((time - delay)*rate + 0.5) - 1) - codebit(code, floor((time - delay)*rate + 0.5) - 2))
++ * rcos(4*((time - delay)*rate - floor((time - delay)*rate + 0.5)) + 0.5)
+.ends

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+CHANNELS = ("m1", "m2", "inc")
+PATTERN_THRESHOLD = 0.5     # VTH - VREF is half the nominal swing
+OUTPUT_HYSTERESIS = 0.1     # share of VDDD about its middle
+
+
+class WaveformError(Exception):
+    pass
+
+
+# READING
+
+def read_params(path):
+    params = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from error
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise WaveformError(f"{path}:{number}: expected 'name value', got {line!r}")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {fields[1]!r} is not a number") from error
+    return params
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from error
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: not a number ({error})") from error
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns.get("time", [])) < 2:
+        raise WaveformError(f"{path}: no time column with samples")
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not increase")
+    return columns
+
+
+def need(mapping, name, where):
+    if name not in mapping:
+        raise WaveformError(f"{where}: missing {name}")
+    return mapping[name]
+
+
+# EDGES
+
+def crossings(time, values, low, high):
+    """Edges of a signal digitised with hysteresis: (time, +1 or -1), the time
+    interpolated where the signal crosses the middle of the band."""
+    middle = (low + high) / 2
+    state = None
+    edges = []
+    for index, value in enumerate(values):
+        if state is None:
+            if value >= high:
+                state = 1
+            elif value <= low:
+                state = 0
+            continue
+        if (state == 0 and value >= high) or (state == 1 and value <= low):
+            # walk back to the sample pair that straddles the middle
+            j = index
+            while j > 0 and (values[j - 1] - middle) * (values[j] - middle) > 0:
+                j -= 1
+            j = max(j, 1)
+            t0, t1, v0, v1 = time[j - 1], time[j], values[j - 1], values[j]
+            at = t0 if v1 == v0 else t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
+            state = 1 - state
+            edges.append((at, 1 if state else -1))
+    return edges
+
+
+def channel_edges(columns, channel, vddd):
+    time = columns["time"]
+    expected = crossings(time, need(columns, f"light_{channel}", "waveforms"),
+                         PATTERN_THRESHOLD - 1e-6, PATTERN_THRESHOLD + 1e-6)
+    band = OUTPUT_HYSTERESIS * vddd
+    actual = crossings(time, need(columns, f"out_{channel}", "waveforms"), vddd / 2 - band, vddd / 2 + band)
+    return expected, actual
+
+
+def match(expected, actual, early, late):
+    """Pair each expected edge with the first unused output edge of the same direction
+    from early before it to late after it. Returns (pairs, missed, extra)."""
+    used = [False] * len(actual)
+    pairs, missed = [], []
+    for at, direction in expected:
+        found = None
+        for index, (out_at, out_direction) in enumerate(actual):
+            if used[index] or out_direction != direction:
+                continue
+            if at - early <= out_at <= at + late:
+                found = index
+                break
+        if found is None:
+            missed.append((at, direction))
+        else:
+            used[found] = True
+            pairs.append(((at, direction), actual[found]))
+    extra = [edge for edge, taken in zip(actual, used) if not taken]
+    return pairs, missed, extra
+
+
+def window(edges, start, end):
+    return [edge for edge in edges if start <= edge[0] <= end]
+
+
+# FIGURES
+
+def duty(columns, params):
+    """Duty cycle of each output over whole periods from t_start, and the spread
+    between the nearest (m1) and farthest (m2) channels."""
+    vddd, period, start = (need(params, name, "params") for name in ("vddd", "period", "t_start"))
+    periods = int(round(need(params, "periods", "params")))
+    figures = []
+    for channel in CHANNELS:
+        band = OUTPUT_HYSTERESIS * vddd
+        edges = crossings(columns["time"], need(columns, f"out_{channel}", "waveforms"),
+                          vddd / 2 - band, vddd / 2 + band)
+        rises = [at for at, direction in edges if direction > 0 and at >= start]
+        if len(rises) < periods + 1:
+            raise WaveformError(f"out_{channel}: {len(rises)} rising edges after {start:g} s, "
+                                f"{periods + 1} needed")
+        rises = rises[:periods + 1]
+        high = 0.0
+        for first, last in zip(rises, rises[1:]):
+            if abs(last - first - period) > 0.01 * period:
+                raise WaveformError(f"out_{channel}: rising edges {last - first:.4g} s apart, "
+                                    f"the period is {period:.4g} s")
+            falls = [at for at, direction in edges if direction < 0 and first < at < last]
+            if len(falls) != 1:
+                raise WaveformError(f"out_{channel}: {len(falls)} falling edges in one period")
+            high += falls[0] - first
+        figures.append(("duty_pct", 100 * high / (rises[-1] - rises[0])))
+    figures.append(("spread_pts", abs(figures[0][1] - figures[1][1])))
+    return figures
+
+
+def errors(columns, params):
+    """Expected edges that no output edge matched, plus output edges that match none."""
+    vddd, period, start, end = (need(params, name, "params") for name in ("vddd", "period", "t_start", "t_end"))
+    early, late = period / 40, period / 8
+    total = 0
+    notes = []
+    for channel in CHANNELS:
+        expected, actual = channel_edges(columns, channel, vddd)
+        _, missed, extra = match(window(expected, start, end), window(actual, start - early, end + late),
+                                 early, late)
+        total += len(missed) + len(extra)
+        notes.append(f"{channel} {len(window(expected, start, end))} edges, {len(missed)} missed, {len(extra)} extra")
+    return [("errors", total)], notes
+
+
+def settle(columns, params, name):
+    """Time from t_ref to the first matched edge after which no edge is missed or extra."""
+    vddd, period, reference, end = (need(params, key, "params") for key in ("vddd", "period", "t_ref", "t_end"))
+    early, late = period / 40, period / 8
+    figures, notes = [], []
+    for channel in CHANNELS:
+        expected, actual = channel_edges(columns, channel, vddd)
+        expected = window(expected, reference, end)
+        pairs, missed, extra = match(expected, window(actual, reference - early, end + late), early, late)
+        faults = [at for at, _ in missed] + [at for at, _ in extra]
+        last_fault = max(faults, default=reference)
+        good = [out[0] for _, out in pairs if out[0] > last_fault]
+        if not good:
+            raise WaveformError(f"out_{channel}: no correct edge after the last wrong one at {last_fault:.4g} s")
+        figures.append((name, (min(good) - reference) * 1e6))
+        notes.append(f"{channel} {len(pairs)} matched, {len(missed)} missed, {len(extra)} extra")
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Edge and duty figures from a top-level transient")
+    parser.add_argument("figure", choices=["duty", "errors", "t_ok", "settle"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        params = read_params(folder / "edges.params")
+        columns = read_waveforms(folder / "edges.txt")
+        notes = []
+        if args.figure == "duty":
+            figures = duty(columns, params)
+        elif args.figure == "errors":
+            figures, notes = errors(columns, params)
+        elif args.figure == "t_ok":
+            figures, notes = settle(columns, params, "t_ok_us")
+        else:
+            figures, notes = settle(columns, params, "settle_us")
+    except WaveformError as error:
+        print(f"edges.py: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"edges: {note}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
