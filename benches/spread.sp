@@ -35,12 +35,12 @@ xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 .control
 set num_threads=1
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
-let tstop = 3*period
+let tstop = 3.5*period
 let tmax = period/400
 tran $&tmax $&tstop 0 $&tmax
 
 * WAVEFORMS FOR THE DUTY MEASUREMENT
-* The first period settles, the next two are measured by benches/edges.py.
+* The first period settles, and benches/edges.py measures the next two from rising edge to rising edge.
 let light_m1 = v(p)*light
 let light_m2 = v(p)*light
 let light_inc = v(pinc)*light
