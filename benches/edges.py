@@ -166,15 +166,17 @@ def duty(columns, params):
 
 
 def errors(columns, params):
-    """Expected edges that no output edge matched, plus output edges that match none."""
+    """Expected edges that no output edge matched, plus output edges that match none.
+    Edges are matched over the whole record, so an edge just outside the window keeps
+    its partner, and only faults inside the window count."""
     vddd, period, start, end = (need(params, name, "params") for name in ("vddd", "period", "t_start", "t_end"))
     early, late = period / 40, period / 8
     total = 0
     notes = []
     for channel in CHANNELS:
         expected, actual = channel_edges(columns, channel, vddd)
-        _, missed, extra = match(window(expected, start, end), window(actual, start - early, end + late),
-                                 early, late)
+        _, missed, extra = match(expected, actual, early, late)
+        missed, extra = window(missed, start, end), window(extra, start, end + late)
         total += len(missed) + len(extra)
         notes.append(f"{channel} {len(window(expected, start, end))} edges, {len(missed)} missed, {len(extra)} extra")
     return [("errors", total)], notes
@@ -187,9 +189,9 @@ def settle(columns, params, name):
     figures, notes = [], []
     for channel in CHANNELS:
         expected, actual = channel_edges(columns, channel, vddd)
-        expected = window(expected, reference, end)
-        pairs, missed, extra = match(expected, window(actual, reference - early, end + late), early, late)
-        faults = [at for at, _ in missed] + [at for at, _ in extra]
+        pairs, missed, extra = match(expected, actual, early, late)
+        pairs = [pair for pair in pairs if reference <= pair[1][0] <= end + late]
+        faults = [at for at, _ in window(missed, reference, end) + window(extra, reference, end + late)]
         last_fault = max(faults, default=reference)
         good = [out[0] for _, out in pairs if out[0] > last_fault]
         if not good:

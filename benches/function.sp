@@ -55,7 +55,7 @@ let out_inc = v(out_inc)
 set wr_singlescale
 set wr_vecnames
 wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc
-let t_start = element/2
+let t_start = element/4
 let t_end = tstop - element/4
 echo "vddd $&vddd" > edges.params
 echo "period $&element" >> edges.params

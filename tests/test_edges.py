@@ -186,3 +186,11 @@ def test_missing_parameter_fails(tmp_path):
     result, _ = run(tmp_path, "errors")
     assert result.returncode != 0
     assert "t_end" in result.stderr
+
+
+def test_an_edge_just_before_the_window_keeps_its_partner(tmp_path):
+    # the expected rise at 1.125 periods falls before t_start, its output edge after it
+    write_case(tmp_path, {channel: delayed(0.02 * PERIOD) for channel in ("m1", "m2", "inc")},
+               params={"t_start": 1.13 * PERIOD})
+    _, figures = run(tmp_path, "errors")
+    assert figures["errors"] == [0]
