@@ -40,6 +40,8 @@ foreach fast 0 1
   if $fast = 1
     alter vrange dc = $&vsupply
   end
+  * A failed analysis leaves the last plot current, so clear it first.
+  destroy all
   ac dec 40 100 100meg
   let zt = db(v(xdut.xm1.tiaout))
   let zt_low = zt[0]

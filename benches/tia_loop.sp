@@ -56,6 +56,8 @@ foreach fast 0 1
     alterparam share = $&share_now
     alterparam rangelvl = $fast
     reset
+    * A failed analysis leaves the last plot current, so clear it first.
+    destroy all
 
     * voltage injection, then current injection
     ac dec 20 100 100meg
