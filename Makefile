@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup areas main test signoff check
+BENCHES := spread tia_ac tia_loop buf_loop startup bias_start idd function range_switch
+
+.PHONY: setup areas main times test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,6 +16,15 @@ areas:
 main:
 	signoff sim signoff/cuatrack.toml spread function --corner tt
 	cat build/signoff/cuatrack.sim.spread/spec/table.md
+
+# CPU TIME OF EACH BENCH AT THE TYPICAL CORNER
+# Every run of a bench at tt, one after another, so the times are not shared with others.
+times:
+	@for bench in $(BENCHES); do \
+	    /usr/bin/time -f "$$bench %U s user, %e s wall, all runs at tt" \
+	        signoff sim signoff/cuatrack.toml $$bench --corner tt > build/times.$$bench.log 2>&1; \
+	    tail -n 1 build/times.$$bench.log; \
+	done
 
 # TESTS AND SIGN-OFF
 test:

@@ -34,6 +34,10 @@ xwref3 VREF 0 cparasitic c=100f
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping fail once the comparators share the real references, so
+* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
+* supply ramp over 50 us.
+optran 0 1 1 100n 50u 10u
 save DRIVE VTH v.xprobe.vinj#branch
 
 * VOLTAGE AND CURRENT INJECTION

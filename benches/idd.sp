@@ -31,6 +31,10 @@ xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping fail once the comparators share the real references, so
+* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
+* supply ramp over 50 us.
+optran 0 1 1 100n 50u 10u
 save i(vdd) i(vddd) i(vrange)
 let tstop = 3*period
 let tmax = period/400

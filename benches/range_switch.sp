@@ -38,6 +38,10 @@ xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping fail once the comparators share the real references, so
+* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
+* supply ramp over 50 us.
+optran 0 1 1 100n 50u 10u
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
 let tstop = switch + 2.5*period
 let tmax = period/400

@@ -34,6 +34,10 @@ xload3 Y3 OUT_INC VDDD 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping fail once the comparators share the real references, so
+* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
+* supply ramp over 50 us.
+optran 0 1 1 100n 50u 10u
 save xdut.xm1.tiaout
 
 foreach fast 0 1

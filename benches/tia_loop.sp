@@ -48,6 +48,10 @@ xpd IN 0 0 pd a={share}
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping fail once the comparators share the real references, so
+* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
+* supply ramp over 50 us.
+optran 0 1 1 100n 50u 10u
 save OTAOUT TIAOUT v.xprobe.vinj#branch
 
 foreach fast 0 1
