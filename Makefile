@@ -22,7 +22,7 @@ main:
 times:
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U s user, %e s wall, all runs at tt" \
-	        signoff sim signoff/cuatrack.toml $$bench --corner tt > build/times.$$bench.log 2>&1; \
+	        signoff sim signoff/cuatrack.toml $$bench --corner tt --samples 0 > build/times.$$bench.log 2>&1; \
 	    tail -n 1 build/times.$$bench.log; \
 	done
 

@@ -40,11 +40,14 @@ Bias
 Whole circuit
 -------------
 
-* **No operating point for the top.** Every block converges alone, but the whole top
-  failed Newton, gmin stepping and source stepping, and the transient fallback then
-  depended on the diode's dark current. Fix: the top benches set VREF, VTH and FB with
-  ``.nodeset``, and the simulator settings skip gmin stepping (``gminsteps=0``,
-  ``itl1=300``), so the transient fallback starts from those values.
+* **No operating point for the top.** Every block converges alone, but once the
+  comparators share the real VTH and VREF, Newton, gmin stepping and source stepping all
+  fail, and ngspice's transient fallback failed too at some corners (tia_ac at tt, and at
+  ss_cold with the fast range). A bench then printed the previous range's bandwidth
+  again. Fix: each bench sets VREF, VTH and FB with ``.nodeset``, runs the transient
+  fallback with a 10 us supply ramp over 50 us (``optran``), and clears its plots before
+  each analysis so that a failed one prints nothing. Skipping gmin stepping, tried
+  first, made the fallback fail more often and was dropped.
 * **Timestep too small at each comparator decision.** With the real buffer on VTH and
   VREF the transient stopped at the first comparator edge, while the same channel with
   ideal references ran. Replacing the buffer's MIM Miller capacitor by an ideal one
