@@ -14,8 +14,8 @@ areas:
 
 # WHOLE CIRCUIT AT THE TYPICAL CORNER
 main:
-	signoff sim signoff/cuatrack.toml spread function --corner tt
-	cat build/signoff/cuatrack.sim.spread/spec/table.md
+	signoff sim signoff/cuatrack.toml spread function --corner tt --samples 0
+	cat "build/signoff/cuatrack.sim.spread+function/spec/table.md"
 
 # CPU TIME OF EACH BENCH AT THE TYPICAL CORNER
 # Every run of a bench at tt, one after another, so the times are not shared with others.

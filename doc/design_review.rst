@@ -59,7 +59,7 @@ First review
      - serious
      - Spread runs start from the operating point, settle one period and measure two,
        the mismatch row draws 20 samples, and the only planted fault aims at tia_ac.
-       A spread run takes about 20 CPU seconds, not the 15 planned, because the top
+       A spread run takes about 23 CPU seconds and a function run about 63, not the 15 and 60 planned, because the top
        needs a tighter truncation-error setting (``doc/failures.rst``).
      - CPU time per bench in the README.
    * - R7
@@ -110,7 +110,8 @@ Second review
        started in the conducting state, prints the magnitude of the error against it
        and prints no figure when the reference is under 2.5 uA. With the start-up device
        removed the bench reads 100 % at tt (1 us ramp) and ss_cold (1 ms ramp).
-     - Row bias_startup at both ramps and every corner.
+     - Row bias_startup at both ramps and every corner, and the planted fault
+       ``startup_gate_vdd`` (start-up device gated off), which must fail that row.
 
 Plan numbers that changed
 -------------------------

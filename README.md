@@ -38,7 +38,38 @@ of Table 1 of "An Optical Encoder Chip with Area Compensation" (section 3.2) wit
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistors with estimated wire loads); no
+block is drawn or extracted yet and the model is not built. "Typical" is the tt corner,
+"worst" the worst over tt, ss_cold, ss_hot and ff_hot (and the 20 mismatch samples where
+the row has them). They were made by the whole `signoff run signoff/cuatrack.toml` of
+2026-12-23 on this tree (599 s wall on 8 cores). CPU time is per run of the bench at tt,
+from `make times` (user time including signoff's own overhead).
+
+| Row | Limit | Typical | Worst | Source | Bench | CPU per run |
+|---|---|---|---|---|---|---|
+| duty_spread | at most 2 points | 0.0002 to 0.029 | 0.66 (ff_hot, standard, 0.8 light) | schematic | spread | 23 s |
+| duty_nominal | 44 to 56 % | 49.69 to 49.94 | 48.57 to 53.48 (ss_hot) | schematic | spread | 23 s |
+| duty_spread_mc | at most 3 points | | 0.56 (sample 16, fast, 0.8 light) | schematic | spread | 23 s |
+| tia_bw_std | at least 150 kHz | 335.7 | 269.6 (ss_hot) | schematic | tia_ac | 19 s |
+| tia_bw_fast | at least 400 kHz | 577.5 | 465.1 (ss_hot) | schematic | tia_ac | 19 s |
+| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s |
+| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 2 s |
+| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | schematic | startup | 28 s |
+| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | 1.4 s |
+| supply_current | at most 450 uA | 256.8 standard, 265.5 fast | (tt only) | schematic | idd | 26 s |
+| function_tt | 0 errors | 0, both ranges | (tt only) | schematic | function | 63 s |
+| function | 0 errors | 0 | 0 at every corner | schematic | function | 63 s |
+| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | schematic | range_switch | 30 s |
+| model_duty | at most 1 point | not built | | model | | |
+| logic_failures, logic_reset_unknown | 0 | not built | | | | |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | | not built | | | | |
+| lfsr_bit_errors (stretch) | 0 | not built | | model | | |
+
+The rows that the specification states on the extracted channel (duty_spread,
+tia_bw_std, tia_bw_fast) are met on the schematic only. The spread run takes about 23 CPU
+seconds and the function run about 63, over the 15 and 60 seconds that the plan
+budgets, because the top needs a tighter truncation-error setting (doc/failures.rst).
+CI prints its own wall time at the end of its log.
 
 ## Commands
 
