@@ -42,7 +42,8 @@ All figures below come from the schematic (transistors with estimated wire loads
 block is drawn or extracted yet and the model is not built. "Typical" is the tt corner,
 "worst" the worst over tt, ss_cold, ss_hot and ff_hot (and the 20 mismatch samples where
 the row has them). They were made by the whole `signoff run signoff/cuatrack.toml` of
-2026-12-23 on this tree (599 s wall on 8 cores). CPU time is per run of the bench at tt,
+2026-12-23 (599 s wall on 8 cores), and `.ci/run` on a clean clone of this tree gave the
+same figures (675 s wall for `make check`, ending SIGNOFF OPEN). CPU time is per run of the bench at tt,
 from `make times` (user time including signoff's own overhead).
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
