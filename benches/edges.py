@@ -99,13 +99,16 @@ def crossings(time, values, low, high):
     return edges
 
 
-def channel_edges(columns, channel, vddd):
-    time = columns["time"]
-    expected = crossings(time, need(columns, f"light_{channel}", "waveforms"),
-                         PATTERN_THRESHOLD - 1e-6, PATTERN_THRESHOLD + 1e-6)
+def output_edges(columns, channel, vddd):
     band = OUTPUT_HYSTERESIS * vddd
-    actual = crossings(time, need(columns, f"out_{channel}", "waveforms"), vddd / 2 - band, vddd / 2 + band)
-    return expected, actual
+    return crossings(columns["time"], need(columns, f"out_{channel}", "waveforms"),
+                     vddd / 2 - band, vddd / 2 + band)
+
+
+def channel_edges(columns, channel, vddd):
+    expected = crossings(columns["time"], need(columns, f"light_{channel}", "waveforms"),
+                         PATTERN_THRESHOLD - 1e-6, PATTERN_THRESHOLD + 1e-6)
+    return expected, output_edges(columns, channel, vddd)
 
 
 def match(expected, actual, early, late):
@@ -143,9 +146,7 @@ def duty(columns, params):
     periods = int(round(need(params, "periods", "params")))
     figures = []
     for channel in CHANNELS:
-        band = OUTPUT_HYSTERESIS * vddd
-        edges = crossings(columns["time"], need(columns, f"out_{channel}", "waveforms"),
-                          vddd / 2 - band, vddd / 2 + band)
+        edges = output_edges(columns, channel, vddd)
         rises = [at for at, direction in edges if direction > 0 and at >= start]
         if len(rises) < periods + 1:
             raise WaveformError(f"out_{channel}: {len(rises)} rising edges after {start:g} s, "
@@ -191,8 +192,8 @@ def settle(columns, params, name):
         expected, actual = channel_edges(columns, channel, vddd)
         pairs, missed, extra = match(expected, actual, early, late)
         pairs = [pair for pair in pairs if reference <= pair[1][0] <= end + late]
-        faults = [at for at, _ in window(missed, reference, end) + window(extra, reference, end + late)]
-        last_fault = max(faults, default=reference)
+        missed, extra = window(missed, reference, end), window(extra, reference, end + late)
+        last_fault = max([at for at, _ in missed + extra], default=reference)
         good = [out[0] for _, out in pairs if out[0] > last_fault]
         if not good:
             raise WaveformError(f"out_{channel}: no correct edge after the last wrong one at {last_fault:.4g} s")

@@ -33,8 +33,7 @@ xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light=1
 
 xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 
-* The operating point search fails with three comparators on the threshold line
-* unless the shared references get a starting point.
+* Starting point for the operating point search on the shared references
 .nodeset v(xsystem.xdut.vref)=0.9 v(xsystem.xdut.vth)=1.3 v(xsystem.xdut.fb)=1.2
 
 .control

@@ -23,8 +23,7 @@ xpd2 PD_M2 0 0 pd a={a_nearest} k={k_nearest}
 xpd3 PD_INC 0 0 pd a={a_farthest} k={k_farthest}
 iac PD_M1 0 dc 0 ac 1
 
-* The shared references are given a starting point because the operating point search
-* otherwise fails with three comparators on the threshold line.
+* Starting point for the operating point search on the shared references
 .nodeset v(xdut.VREF)=0.9 v(xdut.VTH)=1.3 v(xdut.FB)=1.2
 
 * LOGIC LOADS

@@ -39,8 +39,7 @@ xwth VTH 0 cparasitic c=100f
 xwout OUT 0 cparasitic c=50f
 xload LOADY OUT VDDD 0 sg13g2_inv_1
 
-* The shared references are given a starting point because the operating point search
-* otherwise fails with the comparator on the threshold line.
+* Starting point for the operating point search on the shared references
 .nodeset v(VREF)=0.9 v(VTH)=1.3 v(FB)=1.2
 
 * DIODE, DARK
