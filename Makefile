@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := spread tia_ac tia_loop buf_loop startup bias_start idd function range_switch
 
-.PHONY: setup areas main times test signoff check
+.PHONY: setup areas layout main times test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,6 +11,20 @@ setup:
 # AREA COMPENSATION
 areas:
 	$(PYTHON) photodiodes/areas.py photodiodes/geometry.toml
+
+# CHANNEL LAYOUT
+# Magic reopens a saved cell instead of drawing it again, so the old views go first.
+# Magic's GDS lacks the resistor blocking layer, which extblock.py adds for LVS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/channel_magic.gds build/layout/channel.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/channel.gds --cell channel
+	$(PYTHON_EXE) layout/picture.py build/layout/channel.gds doc/channel_layout.png
 
 # WHOLE CIRCUIT AT THE TYPICAL CORNER
 main:
@@ -34,4 +48,18 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: layout test signoff
+
+# CROSSINGS OUTSIDE CI
+# Fixed seeds, three cores. Function runs at the crossing that came out worst.
+CROSSINGS_WORST ?= ss_bcs_2v7_hot
+
+.PHONY: crossings
+
+crossings:
+	status=0; \
+	signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread \
+	    --samples 0 -j 3 --out build/crossings/benches || status=1; \
+	signoff sim benches/crossings.toml function --corner $(CROSSINGS_WORST) \
+	    --samples 0 -j 3 --out build/crossings/function || status=1; \
+	exit $$status

@@ -1,5 +1,6 @@
 * refbuf and ladder with a loop probe, real comparator load
 
+.include cells/comp.sp
 .include benches/lib/probe.sp
 
 * OUTSIDE WORLD

@@ -9,6 +9,15 @@ CHANNELS = ("m1", "m2", "inc")
 PATTERN_THRESHOLD = 0.5     # VTH - VREF is half the nominal swing
 OUTPUT_HYSTERESIS = 0.1     # share of VDDD about its middle
 
+# INTENDED STATE
+# VBG is 1.2 V in every bench. The window on each TIA output holds the OTA offset and the
+# feedback resistor's corner, and the bias window the constant-gm spread over corners
+# (3.8 to 7.3 uA).
+VREF_NOMINAL, VTH_NOMINAL = 0.9, 1.3
+REFERENCE_WINDOW = 0.02     # share of the nominal value
+TIA_WINDOW = 0.02           # V about VREF plus dark current times Rf
+BIAS_WINDOW = (2.5e-6, 10e-6)
+
 
 class WaveformError(Exception):
     pass
@@ -137,6 +146,59 @@ def window(edges, start, end):
     return [edge for edge in edges if start <= edge[0] <= end]
 
 
+# STATE CHECK
+
+def value_at(time, values, at):
+    """Linear interpolation of a column at one instant inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise WaveformError(f"state check at {at:.4g} s lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return values[-1]
+
+
+def last_dark(time, light, at):
+    """The end of the latest dark stretch that is over by at, or at itself where the light
+    has been off since the record began."""
+    inside = [index for index, t in enumerate(time) if t <= at]
+    if all(light[index] == 0.0 for index in inside):
+        return at
+    for index in reversed(inside[:-1]):
+        if light[index] == 0.0 and light[index + 1] != 0.0:
+            return time[index]
+    raise WaveformError(f"no dark stretch ends before {at:.4g} s")
+
+
+def check_state(columns, params, channels=CHANNELS):
+    """Raise unless the references, every TIA output and every bias current sit where the
+    working circuit puts them. Each TIA output is read at the end of its latest dark stretch."""
+    time = columns["time"]
+    at = need(params, "t_check", "params")
+    problems = []
+    for name, nominal in (("vref", VREF_NOMINAL), ("vth", VTH_NOMINAL)):
+        value = value_at(time, need(columns, name, "waveforms"), at)
+        if abs(value - nominal) > REFERENCE_WINDOW * nominal:
+            problems.append(f"{name} {value:.4g} V, intended {nominal:g} V")
+    dark, rf = need(params, "dark", "params"), need(params, "rf", "params")
+    vref = need(columns, "vref", "waveforms")
+    for channel in channels:
+        instant = last_dark(time, need(columns, f"light_{channel}", "waveforms"), at)
+        expected = value_at(time, vref, instant) + need(params, f"a_{channel}", "params") * dark * rf
+        value = value_at(time, need(columns, f"tia_{channel}", "waveforms"), instant)
+        if abs(value - expected) > TIA_WINDOW:
+            problems.append(f"tia_{channel} {value:.4g} V at {instant:.4g} s, intended {expected:.4g} V")
+    for name in ("ib1", "ib2", "ib3", "ib4"):
+        value = value_at(time, need(columns, name, "waveforms"), at)
+        if not BIAS_WINDOW[0] <= value <= BIAS_WINDOW[1]:
+            problems.append(f"{name} {value * 1e6:.3g} uA")
+    if problems:
+        raise WaveformError("not the intended operating point: " + ", ".join(problems))
+    return [f"state at {at:.4g} s as intended"]
+
+
 # FIGURES
 
 def duty(columns, params):
@@ -202,24 +264,38 @@ def settle(columns, params, name):
     return figures, notes
 
 
+def supply_current(columns, params):
+    """Average of the isupply column from t_start to the end of the record, trapezoidal."""
+    time, current = columns["time"], need(columns, "isupply", "waveforms")
+    start = need(params, "t_start", "params")
+    points = [(t, i) for t, i in zip(time, current) if t >= start]
+    if len(points) < 2:
+        raise WaveformError(f"fewer than two samples after {start:.4g} s")
+    charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    return [("idd_ua", 1e6 * charge / (points[-1][0] - points[0][0]))]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Edge and duty figures from a top-level transient")
-    parser.add_argument("figure", choices=["duty", "errors", "t_ok", "settle"])
+    parser.add_argument("figure", choices=["duty", "errors", "t_ok", "settle", "idd"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
         params = read_params(folder / "edges.params")
         columns = read_waveforms(folder / "edges.txt")
-        notes = []
+        notes = check_state(columns, params)
         if args.figure == "duty":
-            figures = duty(columns, params)
+            figures, found = duty(columns, params), []
         elif args.figure == "errors":
-            figures, notes = errors(columns, params)
+            figures, found = errors(columns, params)
         elif args.figure == "t_ok":
-            figures, notes = settle(columns, params, "t_ok_us")
+            figures, found = settle(columns, params, "t_ok_us")
+        elif args.figure == "idd":
+            figures, found = supply_current(columns, params), []
         else:
-            figures, notes = settle(columns, params, "settle_us")
+            figures, found = settle(columns, params, "settle_us")
+        notes += found
     except WaveformError as error:
         print(f"edges.py: {error}", file=sys.stderr)
         return 1

@@ -8,45 +8,70 @@
 .param rate={25k*(1 + 3*fast)}
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
+.param ramp=1u
+.param lights_on=10u
 .csparam period={period}
+.csparam lights_on={lights_on}
+.csparam rf={1meg/(1 + 3*fast)}
+.csparam a_m1={a_nearest}
+.csparam a_m2={a_farthest}
+.csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vbg bgsrc 0 1.2
-vrange rangesrc 0 {vdd*fast}
+* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
+vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+bdark darkunit 0 v = dark(1)
 
 * DIODES
-xpattern p clockpattern rate={rate} delay=0
-xpatinc pinc clockpattern rate={rate} delay={period/4}
+xpattern p clockpattern rate={rate} delay={lights_on}
+xpatinc pinc clockpattern rate={rate} delay={lights_on + period/4}
 xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light=1
 xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light=1
 xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light=1
 
 xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 
-* Starting point for the operating point search on the shared references
-.nodeset v(xsystem.xdut.vref)=0.9 v(xsystem.xdut.vth)=1.3 v(xsystem.xdut.fb)=1.2
-
 .control
 set num_threads=1
-* Newton, gmin and source stepping fail once the comparators share the real references, so
-* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
-* supply ramp over 50 us.
-optran 0 1 1 100n 50u 10u
-save i(vdd) i(vddd) i(vrange)
-let tstop = 3*period
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
+save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+save i(vdd) i(vddd) i(vrange) v(p) v(pinc)
+let tstop = lights_on + 3*period
 let tmax = period/400
 tran $&tmax $&tstop 0 $&tmax
 
-* AVERAGE OVER THE LAST TWO PERIODS
-* The RANGE driver's current feeds the pull-down, so it counts with the supplies.
+* WAVEFORMS FOR THE STATE CHECK AND THE AVERAGE
+* benches/edges.py averages over the last two periods. The RANGE driver's current feeds
+* the pull-down, so it counts with the supplies.
 let isupply = -(i(vdd) + i(vddd) + i(vrange))
-let idd = -1
-meas tran idd avg isupply from=$&period to=$&tstop
-if idd gt 0
-  let idd_ua = idd*1e6
-  echo "idd_ua = $&idd_ua"
-end
+let light_m1 = v(p)
+let light_m2 = v(p)
+let light_inc = v(pinc)
+let vref = v(xsystem.xdut.vref)
+let vth = v(xsystem.xdut.vth)
+let tia_m1 = v(xsystem.xdut.xm1.tiaout)
+let tia_m2 = v(xsystem.xdut.xm2.tiaout)
+let tia_inc = v(xsystem.xdut.xinc.tiaout)
+let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
+let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
+let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let dark = v(darkunit)[0]
+let t_start = lights_on + period
+set wr_singlescale
+set wr_vecnames
+wrdata edges.txt isupply light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+echo "t_start $&t_start" > edges.params
+echo "t_check $&lights_on" >> edges.params
+echo "dark $&dark" >> edges.params
+echo "rf $&rf" >> edges.params
+echo "a_m1 $&a_m1" >> edges.params
+echo "a_m2 $&a_m2" >> edges.params
+echo "a_inc $&a_inc" >> edges.params
 .endc
 .end

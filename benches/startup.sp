@@ -12,6 +12,10 @@
 .csparam period={period}
 .csparam ramp={ramp}
 .csparam vddd={vddd}
+.csparam rf={1meg/(1 + 3*fast)}
+.csparam a_m1={a_nearest}
+.csparam a_m2={a_farthest}
+.csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
 * Both supplies, the reference and RANGE ramp together from zero, with the patterns running.
@@ -19,6 +23,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
 vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+bdark darkunit 0 v = dark(1)
 
 * DIODES
 xpattern p clockpattern rate={rate} delay=0
@@ -32,6 +37,10 @@ xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 .control
 set num_threads=1
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
+save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
 * 100 us after the ramp confirms the edges that follow a 50 us start
 let tstop = ramp + 100u
 let tmax = period/400
@@ -44,13 +53,29 @@ let light_inc = v(pinc)
 let out_m1 = v(out_m1)
 let out_m2 = v(out_m2)
 let out_inc = v(out_inc)
+let vref = v(xsystem.xdut.vref)
+let vth = v(xsystem.xdut.vth)
+let tia_m1 = v(xsystem.xdut.xm1.tiaout)
+let tia_m2 = v(xsystem.xdut.xm2.tiaout)
+let tia_inc = v(xsystem.xdut.xinc.tiaout)
+let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
+let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
+let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let dark = v(darkunit)[0]
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc
+wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
 let t_end = tstop - period/4
 echo "vddd $&vddd" > edges.params
 echo "period $&period" >> edges.params
 echo "t_ref $&ramp" >> edges.params
 echo "t_end $&t_end" >> edges.params
+echo "t_check $&tstop" >> edges.params
+echo "dark $&dark" >> edges.params
+echo "rf $&rf" >> edges.params
+echo "a_m1 $&a_m1" >> edges.params
+echo "a_m2 $&a_m2" >> edges.params
+echo "a_inc $&a_inc" >> edges.params
 .endc
 .end

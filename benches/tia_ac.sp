@@ -1,63 +1,87 @@
 * tia_ac: TIA transimpedance bandwidth with the farthest diode, standard then fast range
-.include benches/lib/diodes.sp
-.include benches/lib/pd.sp
 .include cells/channel.sp
 .include cells/cuatrack.sp
+.include benches/lib/harness.sp
+.include benches/lib/pd.sp
+.include benches/lib/diodes.sp
 
-* SUPPLIES AND INPUTS
-vdd VDD 0 {vdd}
-vddd VDDD 0 {vddd}
-vbgsrc VBGSRC 0 1.2
-rvbg VBGSRC VBG 1k
-vrange RANGESRC 0 0
-rrange RANGESRC RANGE 1k
+.param fast=0
+.param ramp=1u
+.param t_step=10u
+.param step={40n*(1 + 3*fast)}
+.csparam t_step={t_step}
+.csparam vsupply={vdd}
+.csparam a_m1={a_farthest}
+.csparam a_m2={a_nearest}
+.csparam a_inc={a_farthest}
 
-.csparam vsupply = {vdd}
-
-xdut VDD VDDD 0 VBG RANGE PD_M1 PD_M2 PD_INC OUT_M1 OUT_M2 OUT_INC cuatrack
+* SUPPLIES AND PINS
+* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
+vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+bdark darkunit 0 v = dark(1)
 
 * DIODES, DARK
-* The diode under test is on M1, with the ac stimulus beside it.
-xpd1 PD_M1 0 0 pd a={a_farthest} k={k_farthest}
-xpd2 PD_M2 0 0 pd a={a_nearest} k={k_nearest}
-xpd3 PD_INC 0 0 pd a={a_farthest} k={k_farthest}
-iac PD_M1 0 dc 0 ac 1
+* The diode under test is on M1. A step of 5 % of the range's peak current, with a 10 ns
+* edge, gives the small-signal step response from which benches/bandwidth.py takes the
+* transimpedance.
+xd1 pd_m1 0 0 pd a={a_farthest} k={k_farthest}
+xd2 pd_m2 0 0 pd a={a_nearest} k={k_nearest}
+xd3 pd_inc 0 0 pd a={a_farthest} k={k_farthest}
+istep pd_m1 0 pwl(0 0 {t_step} 0 {t_step + 10n} {step})
 
-* Starting point for the operating point search on the shared references
-.nodeset v(xdut.VREF)=0.9 v(xdut.VTH)=1.3 v(xdut.FB)=1.2
-
-* LOGIC LOADS
-xload1 Y1 OUT_M1 VDDD 0 sg13g2_inv_1
-xload2 Y2 OUT_M2 VDDD 0 sg13g2_inv_1
-xload3 Y3 OUT_INC VDDD 0 sg13g2_inv_1
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 
 .control
 set num_threads=1
-* Newton, gmin and source stepping fail once the comparators share the real references, so
-* the operating point comes from ngspice's transient fallback, made reliable by a 10 us
-* supply ramp over 50 us.
-optran 0 1 1 100n 50u 10u
-save xdut.xm1.tiaout
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
+save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
 
 foreach fast 0 1
-  if $fast = 1
-    alter vrange dc = $&vsupply
-  end
+  alterparam fast = $fast
+  reset
   * A failed analysis leaves the last plot current, so clear it first.
   destroy all
-  ac dec 40 100 100meg
-  let zt = db(v(xdut.xm1.tiaout))
-  let zt_low = zt[0]
-  let f3db = -1
-  meas ac f3db when zt=zt_low-3 fall=1
-  if f3db > 0
-    let bw_khz = f3db/1e3
-    if $fast = 0
-      echo "bw_std_khz = $&bw_khz"
-    else
-      echo "bw_fast_khz = $&bw_khz"
-    end
+  let tstop = t_step + 25u/(1 + 3*$fast)
+  tran 10n $&tstop 0 10n
+
+  * WAVEFORMS FOR THE STATE CHECK AND THE STEP RESPONSE
+  let light_m1 = 0*time
+  let light_m2 = 0*time
+  let light_inc = 0*time
+  let vref = v(xsystem.xdut.vref)
+  let vth = v(xsystem.xdut.vth)
+  let tia_m1 = v(xsystem.xdut.xm1.tiaout)
+  let tia_m2 = v(xsystem.xdut.xm2.tiaout)
+  let tia_inc = v(xsystem.xdut.xinc.tiaout)
+  let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
+  let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
+  let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
+  let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+  let dark = v(darkunit)[0]
+  let rf = 1e6/(1 + 3*$fast)
+  let t_check = t_step - 10n
+  if $fast = 0
+    set waves = step_std.txt
+    set params = step_std.params
+  else
+    set waves = step_fast.txt
+    set params = step_fast.params
   end
+  wrdata $waves light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+  echo "t_step $&t_step" > $params
+  echo "t_check $&t_check" >> $params
+  echo "dark $&dark" >> $params
+  echo "rf $&rf" >> $params
+  echo "a_m1 $&a_m1" >> $params
+  echo "a_m2 $&a_m2" >> $params
+  echo "a_inc $&a_inc" >> $params
 end
 .endc
 .end

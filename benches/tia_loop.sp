@@ -1,4 +1,7 @@
 * tia_loop: TIA loop gain with a probe at the OTA output, both ranges, nearest and farthest diode
+.include cells/ota.sp
+.include cells/tia_fb.sp
+.include cells/comp.sp
 .include benches/lib/diodes.sp
 .include benches/lib/pd.sp
 .include benches/lib/probe.sp

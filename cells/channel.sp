@@ -1,3 +1,7 @@
+.include ota.sp
+.include tia_fb.sp
+.include comp.sp
+
 .subckt channel VDD VDDD VSS IN VREF VTH IB RANGE OUT
 
 * BIAS DIODE
@@ -16,11 +20,4 @@ xcomp VDD VDDD VSS TIAOUT VTH IB OUT comp
 * RANGE INVERTER
 xrip RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xrin RANGEB RANGE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-
-* WIRE LOADS
-* Estimated routing to the diode, the shared references and the output, until the channel is drawn.
-xwin IN VSS cparasitic c=150f
-xwref VREF VSS cparasitic c=100f
-xwth VTH VSS cparasitic c=100f
-xwout OUT VSS cparasitic c=50f
 .ends channel
