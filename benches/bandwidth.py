@@ -12,6 +12,7 @@ from edges import CHANNELS, WaveformError, check_state, need, read_params, read_
 
 RANGES = (("std", "bw_std_khz"), ("fast", "bw_fast_khz"))
 SETTLED = 0.01          # last tenth of the record within this share of the step
+LEAST_STEP = 1e-3       # V; the benches step the TIA output by 40 mV
 LOWEST, HIGHEST = 1e3, 1e8
 
 
@@ -29,8 +30,8 @@ def normalised_step(time, values, t_step):
     tail = response[tau >= 0.9 * tau[-1]]
     final = tail.mean()
     height = final - start
-    if height == 0 or not np.isfinite(height):
-        raise WaveformError("the step moves nothing")
+    if not np.isfinite(height) or abs(height) < LEAST_STEP:
+        raise WaveformError(f"the step moves nothing ({height:.3g} V, under {LEAST_STEP:g} V)")
     if np.ptp(tail) > SETTLED * abs(height):
         raise WaveformError(f"step response not settled: the last tenth moves {np.ptp(tail) / abs(height):.3g} of the step")
     return tau, (response - start) / height

@@ -113,6 +113,80 @@ Second review
      - Row bias_startup at both ramps and every corner, and the planted fault
        ``startup_gate_vdd`` (start-up device gated off), which must fail that row.
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification once it stood at the typical corner.
+Each case below was measured on the circuit or on the project's own measurement code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The top's DC operating point fails Newton, gmin and source stepping, and every top
+       bench leaned on ngspice's ramped transient fallback. The fallback stopped with
+       "timestep too small" under small changes (a 0 V sense source in series with the bias
+       outputs, or the planted fault fast_switch_tap), and the fallback without its ramp
+       found a dead state (a fast-range bandwidth of 0.14 kHz). Nodesets on the OTA mirror
+       node and the comparator latch made Newton converge at tt, ss_hot and ff_hot but not
+       at ss_cold, and no optran setting we tried (steps of 10 ns to 1 us, ramps of 2 to
+       20 us, with and without the DC stepping) survived the fault at tt.
+     - serious
+     - Every top bench now starts unpowered. VDD, VDDD, VBG and RANGE ramp from zero in
+       1 us (10 us in the startup bench), so the operating point at time zero is the
+       trivial unpowered one and the working state is reached as on the chip. The lights
+       come on at 10 us. Just before that, ``benches/edges.py`` checks VREF and VTH within
+       2 %, each TIA output within 20 mV of VREF plus area share times dark current times
+       Rf (read at the end of the channel's latest dark stretch), and the four bias
+       currents within 2.5 to 10 uA, and prints no figure when any is off. The TIA
+       bandwidth comes from a small-signal step response (5 % of the peak current, 10 ns
+       edge) through ``benches/bandwidth.py``, which read 336.25 and 578.79 kHz at tt
+       where the AC analysis of the same schematic gave 335.69 and 577.46 kHz.
+     - Every top bench at every corner, with the extracted channel; fast_switch_tap is
+       caught by tia_bw_fast (293.2 kHz at tt, 243.0 kHz at ss_cold on the schematic).
+       Known-answer tests of the state check and the bandwidth in ``tests/``.
+   * - C2
+     - Mutations of the project's measurement code passed every test: settle() taking the
+       first wrong edge, the edge-matching window 2 times later or 10 times earlier,
+       read_waveforms accepting a truncated row, the area-share floor at 0.5 or with >
+       for >=, the missing-reference and no-height guards removed, and (caught only by the
+       comparison with committed tables) the current scale inverted, the area doubled and
+       nearest and farthest swapped.
+     - serious
+     - Known-answer cases for each, listed in the next column. Each mutant was made in a
+       scratch copy and the new tests were run against it; every one was caught. The
+       floor's > for >= differs only at a share of exactly 0.6, so that case sets the floor
+       to the share it computes for the 0.61 geometry. One new case found a fault in
+       ``bandwidth.py`` (a flat record read 24 MHz, because only an exactly zero step was
+       refused); steps under 1 mV are now refused.
+     - ``tests/test_edges.py``: a glitch after a good edge (125 us, not 85 us); edges just
+       inside and just outside each matching window on both sides; truncated rows, also
+       the last. ``tests/test_areas.py``: geometries at nearest share 0.59 (refused) and
+       0.61 (accepted) in ``tests/cases/``; missing reference, reference off its track and
+       no height, each checked by its message and for the absence of a traceback; the
+       nearest and farthest diodes' areas and currents against an integration of the
+       Lambertian irradiance written in the test itself. ``tests/test_bandwidth.py``:
+       first and second order known answers, a factor of 2, unsettled and flat records.
+   * - C3
+     - The RANGE pull-down (0.3u/20u NMOS, gate on VDD) drew about 5 uA at 3.3 V and 27 C
+       in the fast range, not the 1 uA of its comment, and that current sat in the supply
+       row.
+     - minor
+     - The pull-down is now a 0.5u/2u NMOS mirrored from the buffer's bias diode (IB4), an
+       eighth of its 5 uA. It draws 0.87 uA at tt and 1.20 uA at ff_hot with the pin driven
+       to VDD, and holds a floating pin at 11 to 17 mV against 100 nA of leakage, so RANGEB
+       stays at VDD and every channel is in the standard range.
+     - Bench ``range_float`` with the project's rows range_floating_pin (at most 100 mV),
+       range_floating_select (RANGEB at least 95 % of VDD) and range_pulldown (at most
+       1.5 uA) at every corner; supply_current in the fast range fell from 265.5 to
+       261.8 uA at tt.
+
 Plan numbers that changed
 -------------------------
 

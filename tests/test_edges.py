@@ -20,25 +20,62 @@ def raised_cosine(phase):
     return edge(4 * phase) - edge(4 * phase - 2)
 
 
-def output(levels_at, time):
-    return VDDD if levels_at(time) else 0.0
+CHANNELS = ("m1", "m2", "inc")
+
+# INTENDED STATE
+# The dark current is the hot corner's, so the dark term of each TIA output (32 to 45 mV)
+# is larger than the window and a check that drops it fails.
+VREF, VTH = 0.9, 1.3
+DARK, RF = 45e-9, 1e6
+SHARES = {"m1": 0.716356, "m2": 1.0, "inc": 0.919182}
+BIAS = 5e-6
+SWING = 0.4     # TIA output at full light above its dark level
 
 
-def write_case(folder, outputs, periods=4, light=1.0, params=None):
-    """outputs: channel -> function of time giving True while the output is high."""
+def shade(light):
+    return lambda t: light * raised_cosine(t / PERIOD)
+
+
+def dark_level(channel, vref=VREF):
+    return vref + SHARES[channel] * DARK * RF
+
+
+def follows(channel, light):
+    """TIA output of a channel that tracks its light without delay."""
+    return lambda t: dark_level(channel) + SWING * light(t)
+
+
+def write_case(folder, outputs=None, periods=4, light=1.0, params=None, columns=None, drop=()):
+    """outputs: channel -> function of time giving True while the output is high.
+    columns: name -> function of time, replacing or adding a column."""
+    outputs = outputs or {channel: correct for channel in CHANNELS}
+    columns = columns or {}
+    signals = {}
+    for channel in CHANNELS:
+        lit = columns.get(f"light_{channel}", shade(light))
+        high = outputs[channel]
+        signals[f"light_{channel}"] = lit
+        signals[f"out_{channel}"] = lambda t, high=high: VDDD if high(t) else 0.0
+    signals["vref"] = lambda t: VREF
+    signals["vth"] = lambda t: VTH
+    for channel in CHANNELS:
+        signals[f"tia_{channel}"] = follows(channel, signals[f"light_{channel}"])
+    for index in range(1, 5):
+        signals[f"ib{index}"] = lambda t: BIAS
+    signals.update(columns)
+    for name in drop:
+        del signals[name]
+
     times = [index * STEP for index in range(int(periods * PERIOD / STEP) + 1)]
-    names = ["time"]
-    for channel in ("m1", "m2", "inc"):
-        names += [f"light_{channel}", f"out_{channel}"]
-    lines = [" ".join(names)]
+    lines = [" ".join(["time"] + list(signals))]
     for t in times:
-        row = [t]
-        for channel in ("m1", "m2", "inc"):
-            row += [light * raised_cosine(t / PERIOD), output(outputs[channel], t)]
-        lines.append(" ".join(f"{value:.9e}" for value in row))
+        lines.append(" ".join(f"{value:.9e}" for value in [t] + [signal(t) for signal in signals.values()]))
     (folder / "edges.txt").write_text("\n".join(lines) + "\n")
+
+    # the check sits in the lit half of the second period, so the TIA outputs count at one period
     settings = {"vddd": VDDD, "period": PERIOD, "t_start": PERIOD, "t_end": periods * PERIOD - PERIOD / 4,
-                "periods": 2, "t_ref": 0.0}
+                "periods": 2, "t_ref": 0.0, "t_check": 1.125 * PERIOD, "dark": DARK, "rf": RF}
+    settings.update({f"a_{channel}": share for channel, share in SHARES.items()})
     settings.update(params or {})
     (folder / "edges.params").write_text("".join(f"{key} {value}\n" for key, value in settings.items()))
 
@@ -194,3 +231,257 @@ def test_an_edge_just_before_the_window_keeps_its_partner(tmp_path):
                params={"t_start": 1.13 * PERIOD})
     _, figures = run(tmp_path, "errors")
     assert figures["errors"] == [0]
+
+
+def test_settling_counts_from_the_last_wrong_edge(tmp_path):
+    # m2 wakes late, gets one period right, then glitches in the dark half
+    wake, glitch = 1.7 * PERIOD, (2.85 * PERIOD, 2.9 * PERIOD)
+    def m2(t):
+        return t > wake and (correct(t) or glitch[0] <= t < glitch[1])
+    write_case(tmp_path, {"m1": correct, "m2": m2, "inc": correct}, periods=5)
+    result, figures = run(tmp_path, "t_ok")
+    assert result.returncode == 0, result.stderr
+    assert figures["t_ok_us"][1] == pytest.approx(3.125 * PERIOD * 1e6, abs=0.1)
+
+
+# MATCHING WINDOW
+# An output edge may come a fortieth of a period early or an eighth of a period late.
+
+@pytest.mark.parametrize("shift, errors", [
+    (-0.03, 12), (-0.02, 0), (0.12, 0), (0.13, 12),
+])
+def test_matching_window_edges(tmp_path, shift, errors):
+    write_case(tmp_path, {"m1": correct, "m2": delayed(shift * PERIOD), "inc": correct})
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode == 0, result.stderr
+    assert figures["errors"] == [errors]
+
+
+@pytest.mark.parametrize("shift", [-0.02, 0.12])
+def test_settling_inside_the_window(tmp_path, shift):
+    write_case(tmp_path, {"m1": correct, "m2": correct, "inc": delayed(shift * PERIOD)})
+    result, figures = run(tmp_path, "t_ok")
+    assert result.returncode == 0, result.stderr
+    assert figures["t_ok_us"][2] == pytest.approx((0.125 + shift) * PERIOD * 1e6, abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [-0.03, 0.13])
+def test_settling_outside_the_window(tmp_path, shift):
+    write_case(tmp_path, {"m1": correct, "m2": correct, "inc": delayed(shift * PERIOD)})
+    result, figures = run(tmp_path, "t_ok")
+    assert result.returncode != 0
+    assert "out_inc: no correct edge" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("row", [10, -1])
+def test_truncated_row_fails(tmp_path, row):
+    write_case(tmp_path)
+    lines = (tmp_path / "edges.txt").read_text().splitlines()
+    lines[row] = lines[row].rsplit(" ", 1)[0]
+    (tmp_path / "edges.txt").write_text("\n".join(lines) + "\n")
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode != 0
+    assert "fields where the header has" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not figures
+
+
+# STATE CHECK
+
+def test_intended_state_passes(tmp_path):
+    write_case(tmp_path)
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode == 0, result.stderr
+    assert "as intended" in result.stdout
+    assert figures["errors"] == [0]
+
+
+def constant(value):
+    return lambda t: value
+
+
+def offset(channel, volts):
+    return lambda t: dark_level(channel) + volts + SWING * raised_cosine(t / PERIOD)
+
+
+@pytest.mark.parametrize("columns", [
+    {"vref": constant(VREF * 1.015), **{f"tia_{channel}": constant(dark_level(channel, VREF * 1.015))
+                                        for channel in CHANNELS}},
+    {"vref": constant(VREF * 0.985), **{f"tia_{channel}": constant(dark_level(channel, VREF * 0.985))
+                                        for channel in CHANNELS}},
+    {"vth": constant(VTH * 1.015)},
+    {"vth": constant(VTH * 0.985)},
+    {"tia_m1": offset("m1", 0.015)},
+    {"tia_inc": offset("inc", -0.015)},
+    {"ib1": constant(2.6e-6), "ib4": constant(9.9e-6)},
+], ids=["vref_high", "vref_low", "vth_high", "vth_low", "tia_m1_high", "tia_inc_low", "bias_edges"])
+def test_state_just_inside_its_windows_passes(tmp_path, columns):
+    write_case(tmp_path, columns=columns)
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode == 0, result.stderr
+    assert figures["errors"] == [0]
+
+
+@pytest.mark.parametrize("columns, problem", [
+    ({"vref": constant(VREF * 1.025)}, "vref"),
+    ({"vref": constant(VREF * 0.975)}, "vref"),
+    ({"vth": constant(VTH * 1.025)}, "vth"),
+    ({"vth": constant(VTH * 0.975)}, "vth"),
+    ({"tia_m1": offset("m1", 0.025)}, "tia_m1"),
+    ({"tia_m2": offset("m2", -0.025)}, "tia_m2"),
+    ({"tia_inc": offset("inc", 0.025)}, "tia_inc"),
+    ({"tia_m2": lambda t: VREF + SWING * raised_cosine(t / PERIOD)}, "tia_m2"),
+    ({"ib1": constant(2.4e-6)}, "ib1"),
+    ({"ib2": constant(-5e-6)}, "ib2"),
+    ({"ib3": constant(10.1e-6)}, "ib3"),
+    ({"ib4": constant(0.0)}, "ib4"),
+], ids=["vref_high", "vref_low", "vth_high", "vth_low", "tia_m1_high", "tia_m2_low", "tia_inc_high",
+        "tia_m2_without_dark_current", "ib1_low", "ib2_negative", "ib3_high", "ib4_off"])
+def test_state_outside_a_window_gives_no_figure(tmp_path, columns, problem):
+    write_case(tmp_path, columns=columns)
+    for figure in ("errors", "duty", "t_ok", "settle"):
+        result, figures = run(tmp_path, figure)
+        assert result.returncode != 0
+        assert "not the intended operating point" in result.stderr
+        assert f"{problem} " in result.stderr
+        assert not figures
+
+
+def test_state_names_every_problem(tmp_path):
+    write_case(tmp_path, columns={"vth": constant(1.0), "ib3": constant(1e-6), "tia_inc": offset("inc", 0.1)})
+    result, _ = run(tmp_path, "errors")
+    assert result.returncode != 0
+    for problem in ("vth ", "tia_inc ", "ib3 "):
+        assert problem in result.stderr
+    assert "vref " not in result.stderr and "tia_m1 " not in result.stderr
+
+
+@pytest.mark.parametrize("wrong_near", [1.0, 2.0])
+def test_tia_is_read_at_the_end_of_the_latest_dark_stretch(tmp_path, wrong_near):
+    # dark stretches end at one and two periods, the check sits just after the second
+    def tia(t):
+        bump = 0.05 if abs(t / PERIOD - wrong_near) < 0.05 else 0.0
+        return dark_level("m1") + bump + SWING * raised_cosine(t / PERIOD)
+    write_case(tmp_path, columns={"tia_m1": tia}, params={"t_check": 2.125 * PERIOD})
+    result, figures = run(tmp_path, "errors")
+    if wrong_near == 2.0:
+        assert result.returncode != 0
+        assert "tia_m1" in result.stderr and "at 8e-05 s" in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+        assert figures["errors"] == [0]
+
+
+@pytest.mark.parametrize("earlier_in_window", [True, False])
+def test_light_gone_dark_just_before_the_check(tmp_path, earlier_in_window):
+    # the TIA output lags the light, so it is still high at the check, and the
+    # dark stretch that ended at two periods decides
+    def tia(t):
+        bump = 0.0 if earlier_in_window or abs(t / PERIOD - 2) > 0.05 else 0.05
+        return dark_level("m1") + bump + SWING * raised_cosine(t / PERIOD - 0.1)
+    write_case(tmp_path, columns={"tia_m1": tia}, params={"t_check": 2.8 * PERIOD})
+    assert tia(2.8 * PERIOD) - dark_level("m1") > 0.03
+    result, figures = run(tmp_path, "errors")
+    if earlier_in_window:
+        assert result.returncode == 0, result.stderr
+        assert figures["errors"] == [0]
+    else:
+        assert result.returncode != 0
+        assert "tia_m1" in result.stderr and "at 8e-05 s" in result.stderr
+
+
+def test_light_off_since_the_start_reads_at_the_check(tmp_path):
+    def lit(t):
+        return 0.0 if t < 1.5 * PERIOD else raised_cosine(t / PERIOD)
+    write_case(tmp_path, columns={"light_inc": lit, "tia_inc": lambda t: dark_level("inc") + SWING * lit(t)
+                                  + (0.05 if t < 1.2 * PERIOD else 0.0)},
+               params={"t_check": 1.3 * PERIOD})
+    result, _ = run(tmp_path, "errors")
+    assert result.returncode == 0, result.stderr
+
+
+def test_no_dark_instant_before_the_check_fails(tmp_path):
+    def lit(t):
+        return 0.2 + 0.8 * raised_cosine(t / PERIOD)
+    write_case(tmp_path, columns={"light_m2": lit}, params={"t_check": 2.125 * PERIOD})
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode != 0
+    assert "no dark stretch ends before" in result.stderr
+    assert not figures
+
+
+def test_check_outside_the_record_fails(tmp_path):
+    write_case(tmp_path, params={"t_check": 5 * PERIOD})
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode != 0
+    assert "outside the record" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("name", ["vth", "tia_inc", "ib3"])
+def test_state_column_missing_fails(tmp_path, name):
+    write_case(tmp_path, drop=[name])
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode != 0
+    assert f"missing {name}" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("name", ["t_check", "dark", "rf", "a_inc"])
+def test_state_parameter_missing_fails(tmp_path, name):
+    write_case(tmp_path)
+    lines = (tmp_path / "edges.params").read_text().splitlines()
+    (tmp_path / "edges.params").write_text("".join(f"{line}\n" for line in lines if line.split()[0] != name))
+    result, figures = run(tmp_path, "errors")
+    assert result.returncode != 0
+    assert f"missing {name}" in result.stderr
+    assert not figures
+
+
+# SUPPLY CURRENT
+# Before t_start the current is far off, so counting those samples shows.
+
+def supply(after, before=2e-3):
+    return lambda t: after(t) if t >= 0.9 * PERIOD else before
+
+
+def test_average_of_a_ripple(tmp_path):
+    ripple = supply(lambda t: 150e-6 + 30e-6 * math.sin(2 * math.pi * t / PERIOD))
+    write_case(tmp_path, columns={"isupply": ripple})
+    result, figures = run(tmp_path, "idd")
+    assert result.returncode == 0, result.stderr
+    assert figures["idd_ua"] == pytest.approx([150.0], rel=1e-4)
+
+
+@pytest.mark.parametrize("start", [1.0, 2.0])
+def test_average_of_a_ramp_from_t_start(tmp_path, start):
+    ramp = supply(lambda t: 100e-6 + 50e-6 * t / PERIOD)
+    write_case(tmp_path, columns={"isupply": ramp}, params={"t_start": start * PERIOD})
+    result, figures = run(tmp_path, "idd")
+    assert result.returncode == 0, result.stderr
+    assert figures["idd_ua"] == pytest.approx([100 + 50 * (start + 4) / 2], rel=1e-3)
+
+
+def test_average_needs_samples_after_t_start(tmp_path):
+    write_case(tmp_path, columns={"isupply": constant(1e-4)}, params={"t_start": 4 * PERIOD})
+    result, figures = run(tmp_path, "idd")
+    assert result.returncode != 0
+    assert "fewer than two samples" in result.stderr
+    assert not figures
+
+
+def test_average_without_supply_column_fails(tmp_path):
+    write_case(tmp_path)
+    result, figures = run(tmp_path, "idd")
+    assert result.returncode != 0
+    assert "missing isupply" in result.stderr
+    assert not figures
+
+
+def test_average_waits_for_the_state_check(tmp_path):
+    write_case(tmp_path, columns={"isupply": constant(1e-4), "ib2": constant(1e-6)})
+    result, figures = run(tmp_path, "idd")
+    assert result.returncode != 0
+    assert "ib2 " in result.stderr
+    assert not figures
