@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BENCHES := spread tia_ac tia_loop buf_loop startup bias_start idd function range_switch
+BENCHES := cuatrack:spread cuatrack:tia_ac cuatrack:tia_loop cuatrack:buf_loop cuatrack:startup \
+    cuatrack:bias_start cuatrack:idd cuatrack:function cuatrack:range_switch cuatrack:range_float \
+    channel:channel_ac
 
-.PHONY: setup areas layout main times test signoff check
+.PHONY: setup areas layout main times mismatch test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,11 +36,25 @@ main:
 # CPU TIME OF EACH BENCH AT THE TYPICAL CORNER
 # Every run of a bench at tt, one after another, so the times are not shared with others.
 times:
-	@for bench in $(BENCHES); do \
+	@mkdir -p build
+	@for item in $(BENCHES); do \
+	    config=$${item%%:*}; bench=$${item#*:}; \
 	    /usr/bin/time -f "$$bench %U s user, %e s wall, all runs at tt" \
-	        signoff sim signoff/cuatrack.toml $$bench --corner tt --samples 0 > build/times.$$bench.log 2>&1; \
+	        signoff sim signoff/$$config.toml $$bench --corner tt --samples 0 -j 1 \
+	        --out build/times/$$bench > build/times.$$bench.log 2>&1; \
 	    tail -n 1 build/times.$$bench.log; \
 	done
+
+# MISMATCH BEYOND CI
+# 100 fixed-seed samples of the spread bench on the extracted channel, at the light and
+# range where the 20-sample row of the sign-off came out worst.
+MISMATCH_LIGHT ?= 0.8
+MISMATCH_FAST ?= 1
+
+mismatch:
+	signoff sim signoff/cuatrack.toml spread --corner tt --samples 100 \
+	    --at light=$(MISMATCH_LIGHT) --at fast=$(MISMATCH_FAST) --out build/mismatch
+	$(PYTHON) benches/mismatch.py build/mismatch/spec/values.csv
 
 # TESTS AND SIGN-OFF
 test:
@@ -52,11 +68,13 @@ check: layout test signoff
 
 # CROSSINGS OUTSIDE CI
 # Fixed seeds, three cores. Function runs at the crossing that came out worst.
+# The top benches simulate the extracted channel, so its GDS must exist.
 CROSSINGS_WORST ?= ss_bcs_2v7_hot
 
 .PHONY: crossings
 
 crossings:
+	test -f build/layout/channel.gds || { echo "crossings: make layout first"; exit 1; }
 	status=0; \
 	signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread \
 	    --samples 0 -j 3 --out build/crossings/benches || status=1; \

@@ -33,6 +33,10 @@ xwref1 VREF 0 cparasitic c=100f
 xwref2 VREF 0 cparasitic c=100f
 xwref3 VREF 0 cparasitic c=100f
 
+* The loop benches keep ngspice's default solver: with KLU the ramped fallback below
+* stopped with "timestep too small" at tt and ss_cold.
+.option sparse
+
 .control
 set num_threads=1
 * Newton, gmin and source stepping fail once the comparators share the real references, so

@@ -13,7 +13,8 @@
 .csparam a_m1={a_farthest}
 
 * SUPPLIES AND PINS
-* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+* Every source starts at zero and the run starts with every node at 0 V (uic), which is
+* the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
@@ -53,7 +54,7 @@ foreach fast 0 1
   * A failed analysis leaves the last plot current, so clear it first.
   destroy all
   let tstop = t_step + 25u/(1 + 3*$fast)
-  tran 10n $&tstop 0 10n
+  tran 10n $&tstop 0 10n uic
 
   * WAVEFORMS FOR THE STATE CHECK AND THE STEP RESPONSE
   let light_m1 = 0*time

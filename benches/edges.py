@@ -11,8 +11,8 @@ OUTPUT_HYSTERESIS = 0.1     # share of VDDD about its middle
 
 # INTENDED STATE
 # VBG is 1.2 V in every bench. The window on each TIA output holds the OTA offset and the
-# feedback resistor's corner, and the bias window the constant-gm spread over corners
-# (3.8 to 7.3 uA).
+# feedback resistor's corner, and the bias window the constant-gm spread over corners and
+# crossings (3.7 to 7.7 uA).
 VREF_NOMINAL, VTH_NOMINAL = 0.9, 1.3
 REFERENCE_WINDOW = 0.02     # share of the nominal value
 TIA_WINDOW = 0.02           # V about VREF plus dark current times Rf

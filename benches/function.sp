@@ -23,7 +23,8 @@
 .param code=54585
 
 * SUPPLIES AND PINS
-* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+* Every source starts at zero and the run starts with every node at 0 V (uic), which is
+* the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
@@ -51,7 +52,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save v(pm1) v(pm2) v(pinc) v(out_m1) v(out_m2) v(out_inc)
 let tstop = lights_on + 18*element
 let tmax = element/400
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE EDGE CHECK
 * benches/edges.py checks the state before the lights come on, then matches every

@@ -18,7 +18,8 @@
 .csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
-* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+* Every source starts at zero and the run starts with every node at 0 V (uic), which is
+* the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
@@ -43,7 +44,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save i(vdd) i(vddd) i(vrange) v(p) v(pinc)
 let tstop = lights_on + 3*period
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE STATE CHECK AND THE AVERAGE
 * benches/edges.py averages over the last two periods. The RANGE driver's current feeds

@@ -30,7 +30,7 @@ xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
 .control
 set num_threads=1
 save v(xsystem.range) v(xsystem.xdut.xm1.rangeb) v(vdd) i(vrange)
-tran 10n $&settle 0 100n
+tran 10n $&settle 0 100n uic
 
 * FLOATING: PIN AND INVERTER AT THE END OF THE RUN
 let last = length(time) - 1
@@ -43,7 +43,7 @@ echo "rangeb_pct = $&rangeb_pct"
 alter ileak dc = 0
 alter rdrive = 1k
 destroy all
-tran 10n $&settle 0 100n
+tran 10n $&settle 0 100n uic
 let last = length(time) - 1
 let pulldown_ua = -i(vrange)[last]*1e6
 echo "pulldown_ua = $&pulldown_ua"

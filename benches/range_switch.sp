@@ -22,7 +22,8 @@
 * SUPPLIES AND PINS
 * RANGE moves to the fast range while the lit pattern runs, and the LED current rises
 * fourfold with it, so the swing stays 0.8 V.
-* Everything starts unpowered and ramps up, so the operating point at time zero is trivial.
+* Every source starts at zero and the run starts with every node at 0 V (uic), which is
+* the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
@@ -50,7 +51,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
 let tstop = switch + 2.5*period
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE EDGE CHECK
 let light_m1 = v(p)

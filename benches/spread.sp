@@ -20,8 +20,8 @@
 .csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
-* Everything starts unpowered, so the operating point at time zero is trivial and the
-* circuit reaches its working state by the supply ramp, as on the chip.
+* Every source starts at zero and the run starts with every node at 0 V (uic), which is
+* the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
@@ -47,7 +47,7 @@ save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg1
 save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
 let tstop = lights_on + 3.5*period
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE STATE CHECK AND THE DUTY MEASUREMENT
 * The first lit period settles, and benches/edges.py measures the next two from rising

@@ -44,7 +44,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 * 100 us after the ramp confirms the edges that follow a 50 us start
 let tstop = ramp + 100u
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE EDGE CHECK
 let light_m1 = v(p)

@@ -48,6 +48,10 @@ xload LOADY OUT VDDD 0 sg13g2_inv_1
 * DIODE, DARK
 xpd IN 0 0 pd a={share}
 
+* The loop benches keep ngspice's default solver: with KLU the ramped fallback below
+* stopped with "timestep too small" at tt and ss_cold.
+.option sparse
+
 .control
 set num_threads=1
 * Newton, gmin and source stepping fail once the comparators share the real references, so

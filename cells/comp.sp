@@ -10,7 +10,7 @@ xinn CASN INN TAIL VSS sg13_hv_nmos w=20u l=1.5u ng=4 $ matches xinp
 * CASCODES
 * The latch nodes swing by about a volt when the comparator decides. The cascodes keep that
 * swing off the input drains, so almost no charge couples back into the shared threshold.
-xcasp LATP VCAS CASP VSS sg13_hv_nmos w=4u l=1u ng=1 $ input drains near 0.9 V at VDD 2.7 V
+xcasp LATP VCAS CASP VSS sg13_hv_nmos w=4u l=1u ng=1 $ input drains 0.5 to 0.8 V at VDD 2.7 V
 xcasn LATN VCAS CASN VSS sg13_hv_nmos w=4u l=1u ng=1 $ matches xcasp
 xvcn VCAS NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ quarter NB unit, 1.5 uA
 xvcp VCAS VCAS VDD VDD sg13_hv_pmos w=1u l=2u ng=1 $ VCAS 1.1 V below VDD

@@ -44,10 +44,22 @@ Whole circuit
   comparators share the real VTH and VREF, Newton, gmin stepping and source stepping all
   fail, and ngspice's transient fallback failed too at some corners (tia_ac at tt, and at
   ss_cold with the fast range). A bench then printed the previous range's bandwidth
-  again. Fix: each bench sets VREF, VTH and FB with ``.nodeset``, runs the transient
-  fallback with a 10 us supply ramp over 50 us (``optran``), and clears its plots before
-  each analysis so that a failed one prints nothing. Skipping gmin stepping, tried
+  again. First fix: each bench set VREF, VTH and FB with ``.nodeset``, ran the transient
+  fallback with a 10 us supply ramp over 50 us (``optran``), and cleared its plots before
+  each analysis so that a failed one printed nothing. Skipping gmin stepping, tried
   first, made the fallback fail more often and was dropped.
+* **RANGE pull-down five times its comment.** The 0.3u/20u NMOS with its gate on VDD drew
+  about 5 uA from a RANGE driven to 3.3 V. Fix: a 0.5u/2u NMOS mirrored from the buffer's
+  bias diode, 0.87 uA at tt and 1.20 uA at ff_hot.
+* **The ramped fallback broke under small changes.** With the fast_switch_tap fault, or a
+  0 V sense source on the bias outputs, the ramped fallback stopped with "timestep too
+  small" at tt, at every step and ramp setting we tried, and the fallback without a ramp
+  settled in a dead state whose fast-range bandwidth read 0.14 kHz. Nodesets on the OTA
+  mirror node and the comparator latch let Newton converge at three corners but not at
+  ss_cold. The same circuit ran without trouble in a plain transient from unpowered
+  supplies. Fix: every top bench starts unpowered, ramps its sources in 1 us, checks the
+  state before the lights come on, and takes the bandwidth from a step response instead
+  of an AC analysis.
 * **Timestep too small at each comparator decision.** With the real buffer on VTH and
   VREF the transient stopped at the first comparator edge, while the same channel with
   ideal references ran. Replacing the buffer's MIM Miller capacitor by an ideal one
@@ -57,9 +69,49 @@ Whole circuit
 Benches
 -------
 
+* **State check read a TIA output that was still falling.** In the startup bench the
+  fast range's INC light went dark exactly at the end of the record, and the check read
+  that channel 57 mV above its dark level. Fix: each TIA output is read at the end of its
+  latest dark stretch, not at its latest dark sample.
+* **A flat record gave a bandwidth.** A step response with no step read 24 MHz, because
+  the tail's mean differed from the start value by one rounding step and only an exactly
+  zero step was refused. Fix: ``bandwidth.py`` refuses steps under 1 mV.
+
 * **False extra edge in the function bench.** An INC edge fell exactly on the start of
   the check window, so its output edge was counted as extra. Fix: edges are matched over
   the whole record and only faults inside the window count, and the window opens a
   quarter element in.
 * **Spread window too short.** The INC pattern runs a quarter period later, so three
   periods held only two of its rising edges after the settling period. Fix: 3.5 periods.
+
+Channel layout
+--------------
+
+* **Generator widths are per finger.** ``magic::gencell`` takes ``w`` as the width of one
+  finger, so asking for the total (w 16 with nf 4) drew 64 um devices and failed the gate
+  rules. Fix: w is the schematic's w divided by ng.
+* **A new device redrew the last one.** A gencell call while an earlier instance was still
+  selected replaced that instance. Fix: ``select clear`` before each call.
+* **Metal2 beside the gate contact.** A device's source and drain Metal2 can only leave on
+  the side away from its gate contact, which sits 0.15 to 0.2 um from the strip (M2.b
+  needs 0.21 um). Fix: route sources and drains to the channel on the other side.
+* **Notches between same-net pads.** Two via pads of one net 0.07 to 0.15 um apart failed
+  M2.b as a notch, and 0.6 um pin pads on tracks 0.8 um apart left 0.2 um. Fix: fill such
+  gaps with Metal2 and draw pins as 0.5 um pads.
+* **Diode via near its own drain stripe.** A via where a drain crosses its gate bar sat
+  0.16 um from the Metal1 end and failed M1.b. Fix: the via moves 0.04 um away.
+* **Well tie too close to a row-end device.** An n-tap 0.25 um from the p+ of the last
+  device failed pSD.e and Cnt.g1. Fix: about 0.6 um.
+* **MIM top-plate connection.** A TopMetal1 tab overlapping the top plate by less than
+  1.64 um both ways failed TM1.a, and a TopVia1 needs its own Metal5 island at least
+  0.21 um from the bottom plate. Fix: overlap by more than 1.7 um and draw the island.
+* **Stacked vias.** Magic keeps one contact type in a tile, so Via2, Via3 and Via4 on one
+  spot do not stack. Fix: each via of a stack steps 0.6 um aside.
+* **Input-pair dummies in their own well.** The OTA's PMOS dummies sit in the pair's TAIL
+  well, and tying them to VDD would forward-bias their p+ into that well. Fix: every
+  terminal of those dummies on TAIL.
+* **Missing via split the latch.** A Metal2 column that joins two Metal1 tracks lacked its
+  bottom via, which split LATP and LATN. LVS caught it, and the via was added.
+* **A procedure hid a Magic command.** The channel script's own ``port`` procedure
+  replaced Magic's ``port make``, and the script stopped. Fix: the procedure is called
+  ``terminal``.

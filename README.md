@@ -31,6 +31,48 @@ selects the standard range (1 MOhm, 0.8 uA peak, patterns to 25 kHz) or the fast
 | refbuf | cells/refbuf.sp | two-stage Miller buffer for VTH |
 | ladder | cells/ladder.sp | 1 : 3 : 9 rhigh ladder for FB and VREF |
 
+## Channel layout
+
+The channel (TIA, comparator, range inverter and bias diode) is drawn in Magic from the
+kit's generators by layout/channel.tcl, which places the blocks drawn by layout/ota.tcl,
+layout/tia_fb.tcl, layout/comp.tcl and layout/parts.tcl and wires them by coordinates.
+The OTA and comparator input pairs are common-centroid rows with end dummies, the
+OTA's sinks, cascodes and PMOS mirror are matched rows, and the four 250 kOhm feedback
+units are 32 straight rppd segments side by side with a dummy at each end, under the
+feedback and load MIM capacitors. IN runs up the left edge and the TIA output up the
+right, 61 um apart. The channel measures 16189 um2 (signoff's lvs figure).
+
+![Channel layout](doc/channel_layout.png)
+
+`make layout` builds build/layout/channel.gds, adds the EXTBlock layer that Magic leaves
+out of rppd (layout/extblock.py), checks LU.b and the wide-metal spacing rules with
+layout/rules.py, and redraws doc/channel_layout.png. signoff/channel.toml signs the
+drawn channel off on its own (DRC, LVS, and its bandwidth with the farthest diode), and
+signoff/cuatrack.toml simulates its extraction in every top-level bench.
+
+## Operating point
+
+The IP's DC operating point cannot be found by ngspice's Newton iteration, gmin stepping
+or source stepping: each comparator's hysteresis latch sits on its TIA output, and the
+folds met while the sources are stepped stop the iteration. ngspice's transient fallback
+(`optran`) reaches the intended state in most cases but stopped with "timestep too small"
+or settled in a dead state after small changes to the circuit. Our benches therefore
+start the IP unpowered, and an integrator should do the same in a larger deck:
+
+- VDD, VDDD, VBG and RANGE as PWL sources from 0 V at time zero to their values in 1 us
+  or more, so the transient's own operating point is the unpowered circuit;
+- options `method=gear reltol=1e-4 trtol=1 klu`. With the extracted channel the default
+  solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU ran the
+  same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for .noise;
+- 10 us after the ramp before any output is used;
+- for small-signal figures, a small current step on the diode node and the step
+  response (benches/bandwidth.py), not an AC analysis.
+
+Before the lights come on, every top-level bench checks that VREF and VTH lie within 2 %
+of 0.9 V and 1.3 V, each TIA output within 20 mV of VREF plus the diode's dark current
+times Rf, and each bias output within 2.5 to 10 uA (benches/edges.py), and prints no
+figure otherwise.
+
 photodiodes/areas.py turns photodiodes/geometry.toml into photodiodes/areas.csv and
 benches/lib/diodes.sp (both generated). The geometry reproduces the compensated heights
 of Table 1 of "An Optical Encoder Chip with Area Compensation" (section 3.2) within
