@@ -67,7 +67,7 @@ signoff:
 check: layout test signoff
 
 # CROSSINGS OUTSIDE CI
-# Fixed seeds, three cores. Function runs at the crossing that came out worst.
+# Fixed seeds, five cores. Function runs at the crossing that came out worst.
 # The top benches simulate the extracted channel, so its GDS must exist.
 CROSSINGS_WORST ?= ss_bcs_2v7_hot
 
@@ -77,7 +77,7 @@ crossings:
 	test -f build/layout/channel.gds || { echo "crossings: make layout first"; exit 1; }
 	status=0; \
 	signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread \
-	    --samples 0 -j 3 --out build/crossings/benches || status=1; \
+	    --samples 0 -j 5 --out build/crossings/benches || status=1; \
 	signoff sim benches/crossings.toml function --corner $(CROSSINGS_WORST) \
-	    --samples 0 -j 3 --out build/crossings/function || status=1; \
+	    --samples 0 -j 2 --out build/crossings/function || status=1; \
 	exit $$status

@@ -53,14 +53,17 @@ First review
      - minor
      - GBW window and ss_hot targets kept. The OTA sees far less than 1.5 pF inside the
        TIA, so ``tia_fb`` now carries a 1.5 pF MIM load on the TIA output (see below).
-     - Rows tia_bw_std and tia_bw_fast (schematic until the channel is drawn).
+     - Rows tia_bw_std and tia_bw_fast on the extracted channel, and channel_bw_fast on
+       the extracted channel alone.
    * - R6
      - About 230 top-level transients did not fit CI on a small machine.
      - serious
-     - Spread runs start from the operating point, settle one period and measure two,
-       the mismatch row draws 20 samples, and the only planted fault aims at tia_ac.
-       A spread run takes about 23 CPU seconds and a function run about 63, not the 15 and 60 planned, because the top
-       needs a tighter truncation-error setting (``doc/failures.rst``).
+     - Spread runs start unpowered, check the state, settle one lit period and measure
+       two, the mismatch row draws 20 samples, and the circuit faults aim at tia_ac and
+       bias_start. On the extracted channel a spread run takes CPU_SPREAD CPU seconds and a
+       function run CPU_FUNCTION, against the 15 and 60 planned, because the top needs a
+       tighter truncation-error setting and the extraction triples the devices
+       (``doc/failures.rst``). KLU keeps the extracted top affordable.
      - CPU time per bench in the README.
    * - R7
      - A bias that starts late pushes a slow-corner start-up past 50 us.
@@ -148,8 +151,10 @@ Each case below was measured on the circuit or on the project's own measurement 
        bandwidth comes from a small-signal step response (5 % of the peak current, 10 ns
        edge) through ``benches/bandwidth.py``, which read 336.25 and 578.79 kHz at tt
        where the AC analysis of the same schematic gave 335.69 and 577.46 kHz.
-     - Every top bench at every corner, with the extracted channel; fast_switch_tap is
-       caught by tia_bw_fast (293.2 kHz at tt, 243.0 kHz at ss_cold on the schematic).
+     - Every top bench at every corner, with the extracted channel. fast_switch_tap, now
+       planted in the schematic and the drawing alike, is caught by tia_bw_fast at every
+       corner (295.6 kHz at tt, 245.0 at ss_cold, 237.9 at ss_hot, 359.4 at ff_hot, in the
+       sign-off of 2026-12-24).
        Known-answer tests of the state check and the bandwidth in ``tests/``.
    * - C2
      - Mutations of the project's measurement code passed every test: settle() taking the
@@ -209,6 +214,21 @@ Plan numbers that changed
   from position 6, with two stripes one element apart, so its area share (0.919) lies
   between those of the M-code diodes.
 
+* The channel is drawn (16189 um2). The extraction puts 24 fF on IN instead of the 150 fF
+  estimated, 2.6 fF between IN and the TIA output and 1.1 fF between IN and the fast-range
+  capacitor node, well under the 10 fF allowed for OUT-to-IN coupling. The drawn feedback
+  units are eight straight 61 um rppd segments each and read about 0.6 % below the
+  schematic's bent units, which LVS accepts.
+* The top has no DC operating point that ngspice finds, so every top bench starts
+  unpowered and the TIA bandwidth comes from a step response (C1 above).
+* The RANGE pull-down is a mirror of the buffer's bias, 0.87 to 1.20 uA (C3 above).
+* At the crossing of slow devices, best-case resistors and 2.7 V at 125 C the comparator's
+  input pair leaves saturation at its decision, because VCAS sits a PMOS diode drop below
+  VDD. Its hysteresis grows to about 93 mV and its rising and falling delays part by about
+  250 ns, which moves every channel's duty cycle alike and no row is missed
+  (``doc/crossings.rst``). We left the comparator as drawn; a VCAS referred to VSS is the
+  fix if the low-supply margin must grow.
+
 Supply current by block
 -----------------------
 
@@ -224,6 +244,7 @@ refbuf and ladder  20.1          includes the 5 uA ladder current
 ota                54.7          per channel, bias diode excluded
 comp               11.6 to 16.3  per channel, OUT high and OUT low
 bias diode         5.0           per channel
+RANGE pull-down    1.0           fast range only, range_float bench
 top, standard      256.8         idd bench, patterns running
-top, fast          265.5         idd bench, patterns running
+top, fast          261.6         idd bench, patterns running
 =================  ============  ==================================

@@ -66,6 +66,16 @@ Whole circuit
   cleared one case but not all, so we treat it as the truncation-error control and set
   ``trtol=1``. A spread run costs about 20 CPU seconds instead of 15.
 
+* **The extracted top was ten times slower.** With the drawn channel in every top bench a
+  spread run at ss_cold took 1033 s, 812 of them in ngspice's default sparse solver
+  factoring a matrix that the extraction's coupling capacitors had filled in. Fix: KLU
+  (``klu`` in the spice options), 92 s for the same deck with the same duty cycles to
+  1e-4 points. Starting the transient with ``uic`` from the unpowered circuit, instead of
+  solving an operating point at zero supply, took it to 36 s.
+* **KLU broke the loop benches.** With KLU the ramped transient fallback of tia_loop
+  stopped with "timestep too small" at tt and ss_cold. Fix: the loop benches keep the
+  default solver with ``.option sparse``; they simulate schematics, so it costs little.
+
 Benches
 -------
 

@@ -2,6 +2,7 @@ set here [file dirname [info script]]
 foreach block {ota tia_fb comp parts} {
     source [file join $here $block.tcl]
 }
+source [file join $here draw.tcl]
 
 load channel -silent
 box values -100.0 -100.0 300.0 300.0
@@ -32,10 +33,6 @@ proc at {block port} {
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
 
 # Metal3 runs across and Metal4 up and down, both 0.4 um wide
 proc wire {layer x1 y1 x2 y2} {

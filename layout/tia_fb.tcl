@@ -5,20 +5,7 @@ box values -100.0 -100.0 200.0 200.0
 select area
 delete
 
-proc place {name generator x y args} {
-    box values 0.0 0.0 0.0 0.0
-    eval magic::gencell $generator $name $args
-    select cell $name
-    set master [lindex [lindex [what -list] 2] 0 1]
-    delete
-    getcell $master child 0 0 parent $x $y
-    identify $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Via1 to Via4 are 0.3 um squares with both metals 0.05 um beyond
 proc via {level x y} {

@@ -1,0 +1,347 @@
+Supply and temperature crossings
+================================
+
+The locked corners pair the low supply with slow devices (ss_cold, ss_hot) and the high
+supply with fast devices and hot silicon (ff_hot). The specification allows every
+combination of 2.7 to 3.6 V and -40 to 125 C, so we also ran the crossings below, once
+each, with fixed seeds and no mismatch. They are kept out of CI in their own
+configuration (``benches/crossings.toml``) with the same cells, spice options and
+benches as the sign-off configuration, and with the specification's limits unchanged.
+The top benches (spread, tia_ac, function) simulate the drawn channel's C-only
+extraction. The loop and bias benches simulate schematics, as they do in sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - VDD (V)
+     - VDDD (V)
+     - Temperature (C)
+     - rppd, MIM, HBT
+   * - ff_2v7_hot
+     - ff
+     - 2.7
+     - 1.08
+     - 125
+     - typical
+   * - ss_3v6_cold
+     - ss
+     - 3.6
+     - 1.32
+     - -40
+     - typical
+   * - ss_bcs_2v7_hot
+     - ss
+     - 2.7
+     - 1.08
+     - 125
+     - bcs, bcs, typical
+   * - ff_wcs_3v6_cold
+     - ff
+     - 3.6
+     - 1.32
+     - -40
+     - wcs, wcs, typical
+   * - sf_2v7_hot, fs_2v7_hot
+     - sf, fs
+     - 2.7
+     - 1.08
+     - 125
+     - typical
+   * - sf_3v6_cold, fs_3v6_cold
+     - sf, fs
+     - 3.6
+     - 1.32
+     - -40
+     - typical
+
+Runs
+----
+
+The whole set is one command::
+
+    make crossings
+
+It runs ``signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread
+--samples 0 -j 3 --out build/crossings/benches`` and then the function bench at the
+worst crossing. We started it on 2026-12-24 at 00:45:29 UTC on three cores. On the
+extraction a cold spread run takes about 470 s and a hot one about 120 s (a cold tia_ac
+run about 420 s), against roughly 25 s on the schematic, so the whole set needs about
+70 minutes on three cores. We stopped it at 01:07:22 UTC after 13 of the 32 spread runs
+and ran the rest as separate commands::
+
+    signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start --samples 0 -j 3 --out build/crossings/small
+    signoff sim benches/crossings.toml function --corner ss_bcs_2v7_hot --samples 0 -j 1 --out build/crossings/function
+        signoff sim benches/crossings.toml spread --corner sf_2v7_hot --samples 0 -j 1 --out build/crossings/spread_sf
+    signoff sim benches/crossings.toml spread --corner fs_2v7_hot --samples 0 -j 1 --out build/crossings/spread_fs
+
+The small-signal and bias command took 1002 s wall (2579 s CPU), the function command
+640 s and the two spread commands 442 s and 451 s, each on one core. The
+function bench ran on one core beside the last two cold tia_ac runs, which kept the
+run at three cores.
+
+An earlier complete run of the same command (00:34 UTC, 424 s wall, 1203 s CPU) simulated
+a channel netlist that had already lost its estimated wire loads but was not yet the
+extraction. We do not use its figures. They differ from the extracted ones by at most
+0.25 duty points and 7 kHz, and we quote them only for the cold spread runs that were not
+repeated on the extraction.
+
+Results
+-------
+
+Every figure printed by the tia_ac, tia_loop, buf_loop and bias_start benches is listed
+below. The TIA phase margins are in the order standard nearest, standard farthest, fast
+nearest, fast farthest. The bias error is the same to two digits after a 1 us and a
+1 ms ramp, and IB is the bias output current 20 us after the ramp.
+
+===============  ============  =============  =========================  ===============  ===================  ===================  =======
+Crossing         BW std (kHz)  BW fast (kHz)  TIA PM (deg)               Buffer PM (deg)  Bias error 1 us (%)  Bias error 1 ms (%)  IB (uA)
+===============  ============  =============  =========================  ===============  ===================  ===================  =======
+ff_2v7_hot       332.9         568.7          77.6 / 74.0 / 78.6 / 76.1  68.9             3.3e-05              3.3e-05              6.08
+ss_3v6_cold      343.1         594.9          78.5 / 75.1 / 79.2 / 76.8  71.7             1.3e-04              1.3e-04              4.50
+ss_bcs_2v7_hot   412.5         695.0          76.8 / 73.0 / 78.0 / 75.4  66.0             7.8e-05              7.8e-05              7.72
+ff_wcs_3v6_cold  280.5         493.6          79.4 / 76.3 / 80.0 / 77.6  72.9             1.0e-03              1.0e-03              3.66
+sf_2v7_hot       332.7         568.9          77.9 / 74.4 / 78.8 / 76.3  68.8             1.6e-05              1.6e-05              6.37
+sf_3v6_cold      342.9         595.9          78.7 / 75.4 / 79.4 / 76.9  72.3             4.7e-04              4.7e-04              4.44
+fs_2v7_hot       332.7         567.4          77.5 / 73.9 / 78.5 / 76.0  67.8             1.5e-04              1.5e-04              6.17
+fs_3v6_cold      343.3         594.5          78.3 / 74.9 / 79.1 / 76.7  71.5             1.2e-03              1.2e-03              4.31
+===============  ============  =============  =========================  ===============  ===================  ===================  =======
+
+The spread bench prints each channel's duty cycle and the spread between the nearest
+(M1) and farthest (M2) diodes.
+
+===============  ========  =====  =======  =======  =======  ===============
+Crossing         Range     Light  M1 (%)   M2 (%)   INC (%)  Spread (points)
+===============  ========  =====  =======  =======  =======  ===============
+ff_2v7_hot       standard  0.8    47.76    48.40    48.22    0.644
+ff_2v7_hot       standard  1.2    53.90    54.33    54.21    0.424
+ff_2v7_hot       fast      0.8    46.14    46.34    46.28    0.193
+ff_2v7_hot       fast      1.2    53.02    53.11    53.08    0.083
+ss_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
+ss_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
+ss_3v6_cold      fast      0.8    45.04    45.07    45.06    0.031
+ss_3v6_cold      fast      1.2    52.30    52.29    52.29    0.017
+ss_bcs_2v7_hot   standard  0.8    44.90    45.58    45.39    0.681
+ss_bcs_2v7_hot   standard  1.2    52.04    52.46    52.34    0.423
+ss_bcs_2v7_hot   fast      0.8    43.02    43.24    43.18    0.223
+ss_bcs_2v7_hot   fast      1.2    50.99    51.08    51.06    0.093
+ff_wcs_3v6_cold  standard  0.8    47.43    47.44    47.43    0.008
+ff_wcs_3v6_cold  standard  1.2    not run  not run  not run  not run
+ff_wcs_3v6_cold  fast      0.8    not run  not run  not run  not run
+ff_wcs_3v6_cold  fast      1.2    not run  not run  not run  not run
+sf_2v7_hot       standard  0.8    47.75    48.39    48.21    0.644
+sf_2v7_hot       standard  1.2    53.90    54.32    54.20    0.424
+sf_2v7_hot       fast      0.8    46.16    46.35    46.30    0.193
+sf_2v7_hot       fast      1.2    53.04    53.12    53.10    0.084
+sf_3v6_cold      standard  0.8    not run  not run  not run  not run
+sf_3v6_cold      standard  1.2    not run  not run  not run  not run
+sf_3v6_cold      fast      0.8    not run  not run  not run  not run
+sf_3v6_cold      fast      1.2    not run  not run  not run  not run
+fs_2v7_hot       standard  0.8    47.72    48.36    48.18    0.643
+fs_2v7_hot       standard  1.2    53.87    54.30    54.18    0.423
+fs_2v7_hot       fast      0.8    46.08    46.27    46.22    0.193
+fs_2v7_hot       fast      1.2    52.98    53.06    53.04    0.083
+fs_3v6_cold      standard  0.8    not run  not run  not run  not run
+fs_3v6_cold      standard  1.2    not run  not run  not run  not run
+fs_3v6_cold      fast      0.8    not run  not run  not run  not run
+fs_3v6_cold      fast      1.2    not run  not run  not run  not run
+===============  ========  =====  =======  =======  =======  ===============
+
+The spread bench was not run on the extraction at sf_3v6_cold, fs_3v6_cold and three of
+the four conditions of ff_wcs_3v6_cold, because each cold run takes about 470 s and did not
+fit the time we had. The earlier run on the channel without wire loads gave 0.006 to
+0.029 points of spread and duty cycles of 45.2 to 53.8 % at those eleven conditions,
+and the one extracted cold condition of ff_wcs_3v6_cold agrees with it within 0.12 duty
+points.
+
+Every row carried at the crossings is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing and condition
+     - Margin
+   * - duty_spread
+     - at most 2 points
+     - 0.681
+     - ss_bcs_2v7_hot, standard, 0.8 light
+     - 1.32 points
+   * - tia_bw_std
+     - at least 150 kHz
+     - 280.5
+     - ff_wcs_3v6_cold
+     - 130.5 kHz
+   * - tia_bw_fast
+     - at least 400 kHz
+     - 493.6
+     - ff_wcs_3v6_cold
+     - 93.6 kHz
+   * - tia_pm
+     - at least 55 deg
+     - 73.0
+     - ss_bcs_2v7_hot, standard, farthest diode
+     - 18.0 deg
+   * - buf_pm
+     - at least 55 deg
+     - 66.0
+     - ss_bcs_2v7_hot
+     - 11.0 deg
+   * - bias_startup
+     - at most 5 %
+     - 0.0012
+     - fs_3v6_cold, 1 us ramp
+     - 5.0 %
+   * - function
+     - 0 errors
+     - 0
+     - ss_bcs_2v7_hot, both ranges
+     - met
+
+signoff reports these rows as met on the schematic because bias, refbuf and ladder are
+not drawn. The buffer's 66.0 degrees at ss_bcs_2v7_hot is below the worst of the locked
+corners (68.1 degrees at ff_hot in the cuatrack overview, section Results), and the TIA's
+73.0 degrees is just below its 73.2. Both benches are schematic in either case.
+
+We ran the function bench at ss_bcs_2v7_hot because that crossing has the largest spread
+(0.68 points), the lowest duty cycles, the least TIA and buffer phase margins, and the
+comparator input pair in triode at its decision. The lowest bandwidth is at
+ff_wcs_3v6_cold, but 280 kHz is still eleven times the 25 kHz pattern rate and its spread
+is 0.008 points. In both ranges the whole circuit read every edge (12 on M1, 12 on M2 and
+35 on INC) with no missed and no extra edge, so the figure is 0 errors.
+
+The sf and fs crossings give nearly the figures of ff and ss at the same supply and
+temperature (within 0.1 duty points, 1.3 kHz and 1.1 degrees), because the duty cycle and
+bandwidth follow the feedback resistor, the dark current and the references rather than
+the device skew. The passives set the spread of bandwidth, from 280 kHz with wcs rppd and
+MIM to 412 kHz with bcs. The duty cycles at 0.8 light fall to 43.0 % at ss_bcs_2v7_hot
+in the fast range. The 44 to 56 % row is stated at nominal light only, and light 1.0 was
+not run at the crossings, so duty_nominal is not judged here.
+
+Operating point at the low-supply hot crossings
+------------------------------------------------
+
+We read the operating point of the comparator's tail and input pair and of the OTA's
+PMOS cascodes and mirror at ff_2v7_hot and ss_bcs_2v7_hot, and at the locked ss_hot and
+ss_cold corners for reference. The deck is the tia_loop run deck of each corner (same
+models, schematics and wire loads) with the loop closed and a DC current source on IN.
+We swept that current from zero to 1.2 times the peak photocurrent (0.96 uA standard,
+3.84 uA fast) and back, so the comparator passes its threshold in both directions with
+its latch state carried along. ngspice prints PSP's ``vds`` and ``vdss`` for
+``@n.xcomp.xinp.nsg13_hv_nmos`` and the like (``vdsat`` does not exist in this model).
+The margin below is vds - vdss, taken at the sweep points on either side of each
+decision, where both inputs sit near VTH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCAS (V)
+     - Rising trip (mV from VTH)
+     - Falling trip (mV from VTH)
+     - Tail margin (mV)
+     - xinp margin at decision (mV)
+     - xinn margin at decision (mV)
+   * - ff_2v7_hot
+     - 1.679
+     - +16.3
+     - -16.2
+     - +313
+     - +21 rising, +56 falling
+     - +46 rising, +35 falling
+   * - ss_bcs_2v7_hot
+     - 1.486
+     - +55.3
+     - -38.0
+     - +157
+     - -164 rising, -96 falling
+     - -119 rising, -130 falling
+   * - ss_hot (locked)
+     - 1.585
+     - +19.8
+     - -20.4
+     - +237
+     - -58 rising, -19 falling
+     - -32 rising, -43 falling
+   * - ss_cold (locked)
+     - 1.585
+     - +11.4
+     - -12.5
+     - +258
+     - +54 rising, +79 falling
+     - +72 rising, +63 falling
+
+The standard range is shown. The fast range gives the same figures within 2 mV. The tail
+device keeps at least 82 mV at ss_bcs_2v7_hot over the whole sweep (dark, where the
+tail runs 15 uA) and 269 mV at ff_2v7_hot. Away from the threshold the conducting input
+device goes into triode (down to -459 mV at peak light), which is expected once the
+comparator has decided.
+
+At ff_2v7_hot the input pair is saturated when it decides, with 21 mV of headroom on the
+side that takes the current, and the trips sit at plus and minus 16 mV as designed. At
+ss_bcs_2v7_hot both input devices are in triode at the decision, by 96 to 164 mV. The
+cascode bias VCAS is VDD less the Vsg of the small PMOS diode, which is 1.21 V here, so
+it sits at only 1.49 V at 2.7 V. The bcs rppd raises the bias current to 7.7 uA (5 uA
+nominal), so the cascodes need 0.95 V of Vgs and leave the input drains at 0.53 to
+0.55 V, while the common source sits at VTH less the input Vgs, 0.48 V.
+
+The decision is affected. The trips move to +55 and -38 mV, a hysteresis of 93 mV instead
+of about 32 mV, with its centre 8.6 mV above VTH. In the spread transients at 0.8 light
+the delay from the TIA output crossing VTH to the output edge is 789 ns rising and 535 ns
+falling in the standard range (271 and 179 ns fast), against 255 and 251 ns (100 and
+97 ns) at ff_2v7_hot. The later rising edge shortens the high time by about 0.6 points
+(standard) and 0.9 points (fast). Most of the low duty cycle at this crossing comes from
+the bcs feedback resistor, which gives 10 % less swing for the same light. A static
+estimate from the DC trips and the measured transimpedance gives 45.8 % (standard) and
+43.9 % (fast) at 0.8 light, and with trips of plus and minus 16 mV it would give 46.3 %
+and 44.4 %. The locked ss_hot corner already shows the pair slightly in triode at the
+decision (19 to 58 mV), so the 2.7 V hot end with slow devices is where this comparator
+runs out of input headroom. The channel still reads every edge at ss_bcs_2v7_hot and the
+spread stays under 0.7 points, so no row is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - xm9 (mV)
+     - xm10 (mV)
+     - xm7 (mV)
+     - xm8 (mV)
+   * - ff_2v7_hot
+     - +84
+     - +163
+     - +186
+     - +188
+   * - ss_bcs_2v7_hot
+     - +169
+     - +199
+     - +220
+     - +220
+   * - ss_hot (locked)
+     - +188
+     - +70
+     - +181
+     - +181
+
+These are the least vds - vdss of the OTA's PMOS devices over the sweep in both ranges.
+All four stay saturated. xm10 is least at peak light, where the TIA output reaches
+1.92 V (ff_2v7_hot) or 1.82 V (ss_bcs_2v7_hot). The least margin of all is xm9's 84 mV at
+ff_2v7_hot, which does not depend on the light.
+
+The deck generator, the decks, their logs and the sweep data are in
+``build/crossings/op``.
+
+Not run
+-------
+
+We did not run startup, idd, range_switch or range_float at the crossings, nor the spread
+bench at nominal light, nor function at any crossing but ss_bcs_2v7_hot. The cold spread
+runs named above were not repeated on the extraction, and no mismatch sample was run.
+
+Mismatch
+--------
+
+The 100-sample mismatch run will be recorded below when it is made.

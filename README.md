@@ -80,58 +80,78 @@ of Table 1 of "An Optical Encoder Chip with Area Compensation" (section 3.2) wit
 
 ## Results
 
-All figures below come from the schematic (transistors with estimated wire loads); no
-block is drawn or extracted yet and the model is not built. "Typical" is the tt corner,
-"worst" the worst over tt, ss_cold, ss_hot and ff_hot (and the 20 mismatch samples where
-the row has them). They were made by the whole `signoff run signoff/cuatrack.toml` of
-2026-12-23 (599 s wall on 8 cores), and `.ci/run` on a clean clone of this tree gave the
-same figures (675 s wall for `make check`, ending SIGNOFF OPEN). CPU time is per run of the bench at tt,
-from `make times` (user time including signoff's own overhead).
+Every top-level bench simulates the drawn channel's extraction (Magic, C only) with the
+bias, buffer and ladder as schematics; the loop benches (tia_pm, buf_pm) and bias_start
+simulate schematics. signoff's table labels the rows of signoff/cuatrack.toml "met on the
+schematic" because they name no drawn cell, while its notes list only bias, refbuf, ladder
+and the logic load as schematics; the Source column below says what was simulated.
+"Typical" is the tt corner, "worst" the worst over tt, ss_cold, ss_hot and ff_hot (and the
+20 mismatch samples where the row has them). The figures come from
+`signoff run signoff/cuatrack.toml` and `signoff run signoff/channel.toml` of 2026-12-24
+(820 s and 17 s wall on 8 cores, SIGNOFF OPEN and SIGNOFF PASS). CPU time is per run of
+the bench at tt, from `make times` of the same day (user time including signoff's own
+overhead).
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
-| duty_spread | at most 2 points | 0.0002 to 0.029 | 0.66 (ff_hot, standard, 0.8 light) | schematic | spread | 23 s |
-| duty_nominal | 44 to 56 % | 49.69 to 49.94 | 48.57 to 53.48 (ss_hot) | schematic | spread | 23 s |
-| duty_spread_mc | at most 3 points | | 0.56 (sample 16, fast, 0.8 light) | schematic | spread | 23 s |
-| tia_bw_std | at least 150 kHz | 335.7 | 269.6 (ss_hot) | schematic | tia_ac | 19 s |
-| tia_bw_fast | at least 400 kHz | 577.5 | 465.1 (ss_hot) | schematic | tia_ac | 19 s |
-| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s |
-| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 2 s |
-| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | schematic | startup | 28 s |
-| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | 1.4 s |
-| supply_current | at most 450 uA | 256.8 standard, 265.5 fast | (tt only) | schematic | idd | 26 s |
-| function_tt | 0 errors | 0, both ranges | (tt only) | schematic | function | 63 s |
-| function | 0 errors | 0 | 0 at every corner | schematic | function | 63 s |
-| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | schematic | range_switch | 30 s |
+| duty_spread | at most 2 points | 0.0008 to 0.031 | 0.664 (ff_hot, standard, 0.8 light) | extraction | spread | TIMES_spread |
+| duty_nominal | 44 to 56 % | 49.58 to 49.84 | 48.45 to 53.37 (ss_hot) | extraction | spread | TIMES_spread |
+| duty_spread_mc | at most 3 points | | 0.462 (sample 1, fast, 0.8 light) | extraction | spread | TIMES_spread |
+| tia_bw_std | at least 150 kHz | 339.8 | 273.1 (ss_hot) | extraction | tia_ac | TIMES_tia_ac |
+| tia_bw_fast | at least 400 kHz | 585.4 | 471.5 (ss_hot) | extraction | tia_ac | TIMES_tia_ac |
+| channel_bw_fast | at least 400 kHz | 585.4 | 471.6 (ss_hot) | extraction, channel alone | channel_ac | TIMES_channel_ac |
+| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | TIMES_tia_loop |
+| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | TIMES_buf_loop |
+| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | extraction | startup | TIMES_startup |
+| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | TIMES_bias_start |
+| supply_current | at most 450 uA | 256.8 standard, 261.6 fast | (tt only) | extraction | idd | TIMES_idd |
+| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | TIMES_function |
+| function | 0 errors | 0 | 0 at every corner | extraction | function | TIMES_function |
+| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | TIMES_range_switch |
+| range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | TIMES_range_float |
+| range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | TIMES_range_float |
+| range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | TIMES_range_float |
 | model_duty | at most 1 point | not built | | model | | |
 | logic_failures, logic_reset_unknown | 0 | not built | | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built | | | | |
 | lfsr_bit_errors (stretch) | 0 | not built | | model | | |
 
-The rows that the specification states on the extracted channel (duty_spread,
-tia_bw_std, tia_bw_fast) are met on the schematic only. The spread run takes about 23 CPU
-seconds and the function run about 63, over the 15 and 60 seconds that the plan
-budgets, because the top needs a tighter truncation-error setting (doc/failures.rst).
-CI prints its own wall time at the end of its log.
+The drawn channel passes the kit's DRC with no error and matches its schematic in LVS
+(signoff/channel.toml). Its extraction puts 2.6 fF of wiring between IN and the TIA output
+and 1.1 fF between IN and the fast-range capacitor node, 24 fF on IN and 62 fF on the TIA
+output. Rows marked (own) belong to the project's configuration, not to the
+specification's lock. The planted faults are caught: fast_switch_tap (the fast-range
+switch on the wrong tap, in the schematic and the drawing alike) fails tia_bw_fast,
+startup_gate_vdd fails bias_startup, and comparator_inputs_swapped (the comparator's input
+stubs swapped in the channel layout) fails LVS.
+
+The crossings of supply, temperature and process that CI does not run, and a 100-sample
+mismatch run, are recorded in doc/crossings.rst.
 
 ## Commands
 
-The whole circuit at the typical corner, with its duty-cycle table:
+The whole circuit at the typical corner, with its duty-cycle table (the top benches need
+the drawn channel, so the layout comes first):
 
-    make setup main
+    make setup layout main
 
 The tests (what CI runs):
 
     make check
 
-`make check` runs the Python tests, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending. `make times` runs each bench at tt alone and prints
-its CPU time. `make areas` regenerates the diode table.
+`make check` builds the channel layout and checks its rules, runs the Python tests, then
+`signoff run` on every configuration in signoff/, and prints signoff/pending. Outside CI,
+`make crossings` runs each block's shortest bench at the supply, temperature and process
+crossings, `make mismatch` runs the spread bench over 100 fixed-seed samples, and
+`make times` runs each bench at tt alone and prints its CPU time. `make areas` regenerates
+the diode table.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy,
-scipy and pytest (requirements.txt), and `signoff`, the project's sign-off command. Its
+The project needs ngspice (45), Magic and KLayout's Python module (`$PYTHON_EXE`, for
+layout/extblock.py, layout/rules.py and the layout picture), the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with numpy, scipy and pytest (requirements.txt), and `signoff`, the
+project's sign-off command, which runs the kit's DRC and Magic with netgen for LVS. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. Until every row is met
 and every part is built, the run ends `SIGNOFF OPEN`, with the open items in
 signoff/pending.
