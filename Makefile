@@ -5,7 +5,7 @@ BENCHES := cuatrack:spread cuatrack:tia_ac cuatrack:tia_loop cuatrack:buf_loop c
     cuatrack:bias_start cuatrack:idd cuatrack:function cuatrack:range_switch cuatrack:range_float \
     channel:channel_ac
 
-.PHONY: setup areas layout main times mismatch test signoff check
+.PHONY: setup areas layout main times mismatch crossings test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -70,8 +70,6 @@ check: layout test signoff
 # Fixed seeds, five cores. Function runs at the crossing that came out worst.
 # The top benches simulate the extracted channel, so its GDS must exist.
 CROSSINGS_WORST ?= ss_bcs_2v7_hot
-
-.PHONY: crossings
 
 crossings:
 	test -f build/layout/channel.gds || { echo "crossings: make layout first"; exit 1; }

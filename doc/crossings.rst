@@ -59,33 +59,17 @@ extraction. The loop and bias benches simulate schematics, as they do in sign-of
 Runs
 ----
 
-The whole set is one command::
+The whole set is one command, which needs the drawn channel (``make layout``) first::
 
     make crossings
 
 It runs ``signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread
---samples 0 -j 3 --out build/crossings/benches`` and then the function bench at the
-worst crossing. We started it on 2026-12-24 at 00:45:29 UTC on three cores. On the
-extraction a cold spread run takes about 470 s and a hot one about 120 s (a cold tia_ac
-run about 420 s), against roughly 25 s on the schematic, so the whole set needs about
-70 minutes on three cores. We stopped it at 01:07:22 UTC after 13 of the 32 spread runs
-and ran the rest as separate commands::
-
-    signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start --samples 0 -j 3 --out build/crossings/small
-    signoff sim benches/crossings.toml function --corner ss_bcs_2v7_hot --samples 0 -j 1 --out build/crossings/function
-        signoff sim benches/crossings.toml spread --corner sf_2v7_hot --samples 0 -j 1 --out build/crossings/spread_sf
-    signoff sim benches/crossings.toml spread --corner fs_2v7_hot --samples 0 -j 1 --out build/crossings/spread_fs
-
-The small-signal and bias command took 1002 s wall (2579 s CPU), the function command
-640 s and the two spread commands 442 s and 451 s, each on one core. The
-function bench ran on one core beside the last two cold tia_ac runs, which kept the
-run at three cores.
-
-An earlier complete run of the same command (00:34 UTC, 424 s wall, 1203 s CPU) simulated
-a channel netlist that had already lost its estimated wire loads but was not yet the
-extraction. We do not use its figures. They differ from the extracted ones by at most
-0.25 duty points and 7 kHz, and we quote them only for the cold spread runs that were not
-repeated on the extraction.
+--samples 0 -j 5`` and then the function bench at the worst crossing, ss_bcs_2v7_hot.
+The run of 2026-12-24 that made every figure below took 429 s wall and 1823 s of CPU on
+five cores, with the KLU solver and with every top bench starting from the unpowered
+circuit, as in sign-off. A first pass with the default solver took about 470 s for each
+cold spread run on the extraction and was stopped; its figures agreed with these where
+both exist and are not used here.
 
 Results
 -------
@@ -98,13 +82,13 @@ nearest, fast farthest. The bias error is the same to two digits after a 1 us an
 ===============  ============  =============  =========================  ===============  ===================  ===================  =======
 Crossing         BW std (kHz)  BW fast (kHz)  TIA PM (deg)               Buffer PM (deg)  Bias error 1 us (%)  Bias error 1 ms (%)  IB (uA)
 ===============  ============  =============  =========================  ===============  ===================  ===================  =======
-ff_2v7_hot       332.9         568.7          77.6 / 74.0 / 78.6 / 76.1  68.9             3.3e-05              3.3e-05              6.08
+ff_2v7_hot       333.0         568.7          77.6 / 74.0 / 78.6 / 76.1  68.9             3.3e-05              3.3e-05              6.08
 ss_3v6_cold      343.1         594.9          78.5 / 75.1 / 79.2 / 76.8  71.7             1.3e-04              1.3e-04              4.50
 ss_bcs_2v7_hot   412.5         695.0          76.8 / 73.0 / 78.0 / 75.4  66.0             7.8e-05              7.8e-05              7.72
 ff_wcs_3v6_cold  280.5         493.6          79.4 / 76.3 / 80.0 / 77.6  72.9             1.0e-03              1.0e-03              3.66
-sf_2v7_hot       332.7         568.9          77.9 / 74.4 / 78.8 / 76.3  68.8             1.6e-05              1.6e-05              6.37
+sf_2v7_hot       332.8         568.9          77.9 / 74.4 / 78.8 / 76.3  68.8             1.6e-05              1.6e-05              6.37
 sf_3v6_cold      342.9         595.9          78.7 / 75.4 / 79.4 / 76.9  72.3             4.7e-04              4.7e-04              4.44
-fs_2v7_hot       332.7         567.4          77.5 / 73.9 / 78.5 / 76.0  67.8             1.5e-04              1.5e-04              6.17
+fs_2v7_hot       332.9         567.4          77.5 / 73.9 / 78.5 / 76.0  67.8             1.5e-04              1.5e-04              6.17
 fs_3v6_cold      343.3         594.5          78.3 / 74.9 / 79.1 / 76.7  71.5             1.2e-03              1.2e-03              4.31
 ===============  ============  =============  =========================  ===============  ===================  ===================  =======
 
@@ -117,43 +101,36 @@ Crossing         Range     Light  M1 (%)   M2 (%)   INC (%)  Spread (points)
 ff_2v7_hot       standard  0.8    47.76    48.40    48.22    0.644
 ff_2v7_hot       standard  1.2    53.90    54.33    54.21    0.424
 ff_2v7_hot       fast      0.8    46.14    46.34    46.28    0.193
-ff_2v7_hot       fast      1.2    53.02    53.11    53.08    0.083
+ff_2v7_hot       fast      1.2    53.02    53.11    53.08    0.084
 ss_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
 ss_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
-ss_3v6_cold      fast      0.8    45.04    45.07    45.06    0.031
-ss_3v6_cold      fast      1.2    52.30    52.29    52.29    0.017
+ss_3v6_cold      fast      0.8    45.04    45.07    45.06    0.032
+ss_3v6_cold      fast      1.2    52.30    52.28    52.29    0.017
 ss_bcs_2v7_hot   standard  0.8    44.90    45.58    45.39    0.681
 ss_bcs_2v7_hot   standard  1.2    52.04    52.46    52.34    0.423
 ss_bcs_2v7_hot   fast      0.8    43.02    43.24    43.18    0.223
 ss_bcs_2v7_hot   fast      1.2    50.99    51.08    51.06    0.093
-ff_wcs_3v6_cold  standard  0.8    47.43    47.44    47.43    0.008
-ff_wcs_3v6_cold  standard  1.2    not run  not run  not run  not run
-ff_wcs_3v6_cold  fast      0.8    not run  not run  not run  not run
-ff_wcs_3v6_cold  fast      1.2    not run  not run  not run  not run
+ff_wcs_3v6_cold  standard  0.8    47.43    47.43    47.43    0.008
+ff_wcs_3v6_cold  standard  1.2    53.71    53.70    53.70    0.012
+ff_wcs_3v6_cold  fast      0.8    46.96    46.98    46.98    0.020
+ff_wcs_3v6_cold  fast      1.2    53.68    53.65    53.66    0.030
 sf_2v7_hot       standard  0.8    47.75    48.39    48.21    0.644
 sf_2v7_hot       standard  1.2    53.90    54.32    54.20    0.424
 sf_2v7_hot       fast      0.8    46.16    46.35    46.30    0.193
 sf_2v7_hot       fast      1.2    53.04    53.12    53.10    0.084
-sf_3v6_cold      standard  0.8    not run  not run  not run  not run
-sf_3v6_cold      standard  1.2    not run  not run  not run  not run
-sf_3v6_cold      fast      0.8    not run  not run  not run  not run
-sf_3v6_cold      fast      1.2    not run  not run  not run  not run
-fs_2v7_hot       standard  0.8    47.72    48.36    48.18    0.643
+sf_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
+sf_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
+sf_3v6_cold      fast      0.8    45.04    45.07    45.06    0.031
+sf_3v6_cold      fast      1.2    52.30    52.29    52.29    0.017
+fs_2v7_hot       standard  0.8    47.72    48.36    48.18    0.644
 fs_2v7_hot       standard  1.2    53.87    54.30    54.18    0.423
 fs_2v7_hot       fast      0.8    46.08    46.27    46.22    0.193
 fs_2v7_hot       fast      1.2    52.98    53.06    53.04    0.083
-fs_3v6_cold      standard  0.8    not run  not run  not run  not run
-fs_3v6_cold      standard  1.2    not run  not run  not run  not run
-fs_3v6_cold      fast      0.8    not run  not run  not run  not run
-fs_3v6_cold      fast      1.2    not run  not run  not run  not run
+fs_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
+fs_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
+fs_3v6_cold      fast      0.8    45.03    45.06    45.05    0.032
+fs_3v6_cold      fast      1.2    52.29    52.28    52.28    0.017
 ===============  ========  =====  =======  =======  =======  ===============
-
-The spread bench was not run on the extraction at sf_3v6_cold, fs_3v6_cold and three of
-the four conditions of ff_wcs_3v6_cold, because each cold run takes about 470 s and did not
-fit the time we had. The earlier run on the channel without wire loads gave 0.006 to
-0.029 points of spread and duty cycles of 45.2 to 53.8 % at those eleven conditions,
-and the one extracted cold condition of ff_wcs_3v6_cold agrees with it within 0.12 duty
-points.
 
 Every row carried at the crossings is met.
 
@@ -201,25 +178,27 @@ Every row carried at the crossings is met.
      - ss_bcs_2v7_hot, both ranges
      - met
 
-signoff reports these rows as met on the schematic because bias, refbuf and ladder are
-not drawn. The buffer's 66.0 degrees at ss_bcs_2v7_hot is below the worst of the locked
-corners (68.1 degrees at ff_hot in the cuatrack overview, section Results), and the TIA's
-73.0 degrees is just below its 73.2. Both benches are schematic in either case.
+The top benches simulate the extracted channel; signoff labels their rows "met on the
+schematic" because bias, refbuf and ladder are not drawn. The buffer's 66.0 degrees at
+ss_bcs_2v7_hot is below the worst of the locked corners (68.1 degrees at ff_hot), and the
+TIA's 73.0 degrees is just below its 73.2. Both loop benches simulate schematics.
 
 We ran the function bench at ss_bcs_2v7_hot because that crossing has the largest spread
 (0.68 points), the lowest duty cycles, the least TIA and buffer phase margins, and the
 comparator input pair in triode at its decision. The lowest bandwidth is at
 ff_wcs_3v6_cold, but 280 kHz is still eleven times the 25 kHz pattern rate and its spread
-is 0.008 points. In both ranges the whole circuit read every edge (12 on M1, 12 on M2 and
-35 on INC) with no missed and no extra edge, so the figure is 0 errors.
+is 0.03 points at most. In both ranges the whole circuit read every edge with no missed
+and no extra edge, so the figure is 0 errors.
 
 The sf and fs crossings give nearly the figures of ff and ss at the same supply and
-temperature (within 0.1 duty points, 1.3 kHz and 1.1 degrees), because the duty cycle and
+temperature (within 0.1 duty points, 1.5 kHz and 1.1 degrees), because the duty cycle and
 bandwidth follow the feedback resistor, the dark current and the references rather than
-the device skew. The passives set the spread of bandwidth, from 280 kHz with wcs rppd and
-MIM to 412 kHz with bcs. The duty cycles at 0.8 light fall to 43.0 % at ss_bcs_2v7_hot
-in the fast range. The 44 to 56 % row is stated at nominal light only, and light 1.0 was
-not run at the crossings, so duty_nominal is not judged here.
+the device skew. The spread is largest hot and at 0.8 light in the standard range, where
+the farthest diode's dark current is largest against the photocurrent. The passives set
+the spread of bandwidth, from 280 kHz with wcs rppd and MIM to 412 kHz with bcs. The duty
+cycles at 0.8 light fall to 43.0 % at ss_bcs_2v7_hot in the fast range. The 44 to 56 %
+row is stated at nominal light only, and light 1.0 was not run at the crossings, so
+duty_nominal is not judged here.
 
 Operating point at the low-supply hot crossings
 ------------------------------------------------
@@ -338,10 +317,30 @@ Not run
 -------
 
 We did not run startup, idd, range_switch or range_float at the crossings, nor the spread
-bench at nominal light, nor function at any crossing but ss_bcs_2v7_hot. The cold spread
-runs named above were not repeated on the extraction, and no mismatch sample was run.
+bench at nominal light, nor function at any crossing but ss_bcs_2v7_hot.
 
 Mismatch
 --------
 
-The 100-sample mismatch run will be recorded below when it is made.
+The sign-off's mismatch row draws 20 samples at each light and range. Its worst sample
+came at the typical corner in the fast range at 0.8 light (0.46 points, sample 1), so we
+ran that condition over 100 fixed-seed samples on the extracted channel::
+
+    make mismatch
+
+which runs ``signoff sim signoff/cuatrack.toml spread --corner tt --samples 100
+--at light=0.8 --at fast=1`` and summarises the row with ``benches/mismatch.py``. The run
+of 2026-12-24 took 472 s wall and 3604 s of CPU on eight cores.
+
+==================  ==========
+Figure              Points
+==================  ==========
+worst (sample 31)   0.731
+mean                0.193
+sigma               0.153
+samples             100
+==================  ==========
+
+The limit is 3 points in the worst sample, so the worst of 100 leaves 2.27 points. The
+same condition without mismatch gives 0.031 points, so the spread here is almost all
+offset of the OTA and comparator pairs.

@@ -60,8 +60,8 @@ First review
      - serious
      - Spread runs start unpowered, check the state, settle one lit period and measure
        two, the mismatch row draws 20 samples, and the circuit faults aim at tia_ac and
-       bias_start. On the extracted channel a spread run takes CPU_SPREAD CPU seconds and a
-       function run CPU_FUNCTION, against the 15 and 60 planned, because the top needs a
+       bias_start. On the extracted channel a spread run takes about 40 CPU seconds and a
+       function run about 100, against the 15 and 60 planned, because the top needs a
        tighter truncation-error setting and the extraction triples the devices
        (``doc/failures.rst``). KLU keeps the extracted top affordable.
      - CPU time per bench in the README.

@@ -94,23 +94,23 @@ overhead).
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
-| duty_spread | at most 2 points | 0.0008 to 0.031 | 0.664 (ff_hot, standard, 0.8 light) | extraction | spread | TIMES_spread |
-| duty_nominal | 44 to 56 % | 49.58 to 49.84 | 48.45 to 53.37 (ss_hot) | extraction | spread | TIMES_spread |
-| duty_spread_mc | at most 3 points | | 0.462 (sample 1, fast, 0.8 light) | extraction | spread | TIMES_spread |
-| tia_bw_std | at least 150 kHz | 339.8 | 273.1 (ss_hot) | extraction | tia_ac | TIMES_tia_ac |
-| tia_bw_fast | at least 400 kHz | 585.4 | 471.5 (ss_hot) | extraction | tia_ac | TIMES_tia_ac |
-| channel_bw_fast | at least 400 kHz | 585.4 | 471.6 (ss_hot) | extraction, channel alone | channel_ac | TIMES_channel_ac |
-| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | TIMES_tia_loop |
-| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | TIMES_buf_loop |
-| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | extraction | startup | TIMES_startup |
-| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | TIMES_bias_start |
-| supply_current | at most 450 uA | 256.8 standard, 261.6 fast | (tt only) | extraction | idd | TIMES_idd |
-| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | TIMES_function |
-| function | 0 errors | 0 | 0 at every corner | extraction | function | TIMES_function |
-| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | TIMES_range_switch |
-| range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | TIMES_range_float |
-| range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | TIMES_range_float |
-| range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | TIMES_range_float |
+| duty_spread | at most 2 points | 0.0008 to 0.031 | 0.664 (ff_hot, standard, 0.8 light) | extraction | spread | 40 s |
+| duty_nominal | 44 to 56 % | 49.58 to 49.84 | 48.45 to 53.37 (ss_hot) | extraction | spread | 40 s |
+| duty_spread_mc | at most 3 points | | 0.462 (sample 1, fast, 0.8 light) | extraction | spread | 40 s |
+| tia_bw_std | at least 150 kHz | 339.8 | 273.1 (ss_hot) | extraction | tia_ac | 40 s (both ranges) |
+| tia_bw_fast | at least 400 kHz | 585.4 | 471.5 (ss_hot) | extraction | tia_ac | 40 s (both ranges) |
+| channel_bw_fast | at least 400 kHz | 585.4 | 471.6 (ss_hot) | extraction, channel alone | channel_ac | 12 s (both ranges) |
+| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s |
+| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 1.2 s |
+| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | extraction | startup | 52 s |
+| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | 1.0 s |
+| supply_current | at most 450 uA | 256.8 standard, 261.6 fast | (tt only) | extraction | idd | 34 s |
+| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | 100 s |
+| function | 0 errors | 0 | 0 at every corner | extraction | function | 100 s |
+| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | 42 s |
+| range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | 20 s |
+| range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | 20 s |
+| range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | 20 s |
 | model_duty | at most 1 point | not built | | model | | |
 | logic_failures, logic_reset_unknown | 0 | not built | | | | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not built | | | | |
@@ -125,8 +125,14 @@ switch on the wrong tap, in the schematic and the drawing alike) fails tia_bw_fa
 startup_gate_vdd fails bias_startup, and comparator_inputs_swapped (the comparator's input
 stubs swapped in the channel layout) fails LVS.
 
-The crossings of supply, temperature and process that CI does not run, and a 100-sample
-mismatch run, are recorded in doc/crossings.rst.
+Outside CI, `make crossings` of 2026-12-24 met every row it carries at the eight
+crossings of process, supply, temperature and passives (worst spread 0.681 points at ss
+devices, bcs passives, 2.7 V and 125 C; least fast-range bandwidth 493.6 kHz at ff
+devices, wcs passives, 3.6 V and -40 C), and `make mismatch` of the same day gave a worst
+spread of 0.731 points over 100 samples (mean 0.193, sigma 0.153) in the fast range at
+0.8 light. Both are recorded in doc/crossings.rst. At the slow low-supply hot crossing
+the comparator's input pair leaves saturation at its decision, which widens its
+hysteresis but misses no row (doc/crossings.rst, doc/design_review.rst).
 
 ## Commands
 
