@@ -15,7 +15,7 @@ xm2 VDD VDDD VSS PD_M2 VREF VTH IB2 RANGE OUT_M2 channel
 xinc VDD VDDD VSS PD_INC VREF VTH IB3 RANGE OUT_INC channel
 
 * RANGE PULL-DOWN
-* An eighth of the buffer's 5 uA bias diode: 0.9 uA at typical and 1.2 uA at ff_hot, where
+* An eighth of the buffer's 5 uA bias diode: 1.0 uA at typical and 1.2 uA at ff_hot, where
 * a gate on VDD drew 5 uA. It still holds a floating pin near VSS against far
 * more leakage than the pad has, so the pin selects the standard range.
 xrpd RANGE IB4 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1

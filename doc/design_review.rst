@@ -142,8 +142,9 @@ Each case below was measured on the circuit or on the project's own measurement 
        20 us, with and without the DC stepping) survived the fault at tt.
      - serious
      - Every top bench now starts unpowered. VDD, VDDD, VBG and RANGE ramp from zero in
-       1 us (10 us in the startup bench), so the operating point at time zero is the
-       trivial unpowered one and the working state is reached as on the chip. The lights
+       1 us (10 us in the startup bench) and the transient starts with every node at 0 V
+       (uic), so no operating point is solved and the working state is reached as on the
+       chip. The lights
        come on at 10 us. Just before that, ``benches/edges.py`` checks VREF and VTH within
        2 %, each TIA output within 20 mV of VREF plus area share times dark current times
        Rf (read at the end of the channel's latest dark stretch), and the four bias
@@ -184,7 +185,7 @@ Each case below was measured on the circuit or on the project's own measurement 
        row.
      - minor
      - The pull-down is now a 0.5u/2u NMOS mirrored from the buffer's bias diode (IB4), an
-       eighth of its 5 uA. It draws 0.87 uA at tt and 1.20 uA at ff_hot with the pin driven
+       eighth of its 5 uA. It draws 0.98 uA at tt and 1.20 uA at ff_hot with the pin driven
        to VDD, and holds a floating pin at 11 to 17 mV against 100 nA of leakage, so RANGEB
        stays at VDD and every channel is in the standard range.
      - Bench ``range_float`` with the project's rows range_floating_pin (at most 100 mV),

@@ -50,7 +50,7 @@ Whole circuit
   first, made the fallback fail more often and was dropped.
 * **RANGE pull-down five times its comment.** The 0.3u/20u NMOS with its gate on VDD drew
   about 5 uA from a RANGE driven to 3.3 V. Fix: a 0.5u/2u NMOS mirrored from the buffer's
-  bias diode, 0.87 uA at tt and 1.20 uA at ff_hot.
+  bias diode, 0.98 uA at tt and 1.20 uA at ff_hot.
 * **The ramped fallback broke under small changes.** With the fast_switch_tap fault, or a
   0 V sense source on the bias outputs, the ramped fallback stopped with "timestep too
   small" at tt, at every step and ramp setting we tried, and the fallback without a ramp
