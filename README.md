@@ -91,6 +91,8 @@ and the logic load as schematics; the Source column below says what was simulate
 (820 s and 17 s wall on 8 cores, SIGNOFF OPEN and SIGNOFF PASS). CPU time is per run of
 the bench at tt, from `make times` of the same day (user time including signoff's own
 overhead).
+`.ci/run` on a clean clone with an empty HOME, on the same day, exited 0 with 255 tests
+passed and the same figures, in 1006 s wall for `make check` on 8 cores.
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
