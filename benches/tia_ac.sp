@@ -10,7 +10,6 @@
 .param t_step=10u
 .param step={40n*(1 + 3*fast)}
 .csparam t_step={t_step}
-.csparam vsupply={vdd}
 .csparam a_m1={a_farthest}
 .csparam a_m2={a_nearest}
 .csparam a_inc={a_farthest}
