@@ -172,15 +172,16 @@ def last_dark(time, light, at):
     raise WaveformError(f"no dark stretch ends before {at:.4g} s")
 
 
-def check_state(columns, params, channels=CHANNELS):
+def check_state(columns, params, channels=CHANNELS, reference_window=REFERENCE_WINDOW):
     """Raise unless the references, every TIA output and every bias current sit where the
-    working circuit puts them. Each TIA output is read at the end of its latest dark stretch."""
+    working circuit puts them. Each TIA output is read at the end of its latest dark stretch.
+    reference_window is the share of its nominal value by which VREF or VTH may be off."""
     time = columns["time"]
     at = need(params, "t_check", "params")
     problems = []
     for name, nominal in (("vref", VREF_NOMINAL), ("vth", VTH_NOMINAL)):
         value = value_at(time, need(columns, name, "waveforms"), at)
-        if abs(value - nominal) > REFERENCE_WINDOW * nominal:
+        if abs(value - nominal) > reference_window * nominal:
             problems.append(f"{name} {value:.4g} V, intended {nominal:g} V")
     dark, rf = need(params, "dark", "params"), need(params, "rf", "params")
     vref = need(columns, "vref", "waveforms")

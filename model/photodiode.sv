@@ -8,7 +8,7 @@ module photodiode_model #(
     parameter real TEMP = 27.0              // C
 ) (
     input  real light,                      // 0 to the share of nominal light
-    output real current                     // A, into the TIA input
+    output real current                     // A, drawn out of the TIA input
 );
 
     localparam real DARK = 50.0e-12 * AREA * 2.0 ** ((TEMP - 27.0) / 10.0);

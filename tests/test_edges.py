@@ -7,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "edges.py"
+sys.path.insert(0, str(ROOT / "benches"))
+import edges  # noqa: E402
 PERIOD = 40e-6
 VDDD = 1.2
 STEP = PERIOD / 800
@@ -346,6 +348,19 @@ def test_state_outside_a_window_gives_no_figure(tmp_path, columns, problem):
         assert "not the intended operating point" in result.stderr
         assert f"{problem} " in result.stderr
         assert not figures
+
+
+@pytest.mark.parametrize("window, passes", [(0.02, False), (0.1, False), (0.2, True)])
+def test_reference_window_is_the_callers(tmp_path, window, passes):
+    write_case(tmp_path, columns={"vref": constant(VREF * 1.11), **{
+        f"tia_{channel}": constant(dark_level(channel, VREF * 1.11)) for channel in CHANNELS}})
+    columns = edges.read_waveforms(tmp_path / "edges.txt")
+    params = edges.read_params(tmp_path / "edges.params")
+    if passes:
+        edges.check_state(columns, params, reference_window=window)
+    else:
+        with pytest.raises(edges.WaveformError, match="vref 0.999"):
+            edges.check_state(columns, params, reference_window=window)
 
 
 def test_state_names_every_problem(tmp_path):
