@@ -502,3 +502,56 @@ def test_figures_of_a_log_skip_other_lines(tmp_path):
     path.write_text("duty_pct = nan\n")
     with pytest.raises(RunError):
         read_figures(path)
+
+
+# MODEL PARAMETERS
+
+def model_folder(tmp_path, corners=("tt", "ss_hot"), rt=1e6, drop=None, written_for=None):
+    folder = tmp_path / "spec" / "model"
+    for corner in corners:
+        run_folder = folder / f"{corner}_fast_0_light_1.0"
+        run_folder.mkdir(parents=True)
+        (run_folder / "command.log").write_text("duty_err_pts = 0.01\n")
+        ranges = {}
+        for name, scale in (("std", 1.0), ("fast", 0.25)):
+            parameters = {"RT": rt * scale, "F0": 4e5 / scale ** 0.5, "ZETA": 0.84, "VREF": 0.9,
+                          "V_RISE": 1.315, "V_FALL": 1.285, "T_RISE": 5.4e-8, "T_FALL": 6.1e-8}
+            if drop:
+                parameters.pop(drop)
+            ranges[name] = {"parameters": parameters, "measured": {"f3db_hz": 3.4e5 / scale ** 0.5}}
+        data = {"corner": written_for or corner, "ranges": ranges}
+        (run_folder / "model_parameters.json").write_text(json.dumps(data))
+    return folder
+
+
+def test_model_table(tmp_path):
+    text = tables.model_table(model_folder(tmp_path), ["tt", "ss_hot"])
+    rows = [line for line in text.splitlines() if line.startswith("   * - ")]
+    assert [row.split("- ")[1] for row in rows] == ["Corner", "tt", "tt", "ss_hot", "ss_hot"]
+    cells = text.split("   * - tt\n")[1].split("   * -")[0]
+    assert "- 1000\n" in cells and "- 400\n" in cells and "- 30\n" in cells
+    assert "- 54\n" in cells and "- 61\n" in cells
+    fast = text.split("   * - tt\n")[2].split("   * -")[0]
+    assert "- 250\n" in fast and "- 800\n" in fast
+
+
+def test_model_table_of_a_missing_corner_fails(tmp_path):
+    with pytest.raises(RunError, match="ff_hot"):
+        tables.model_table(model_folder(tmp_path), ["tt", "ff_hot"])
+
+
+def test_model_table_of_another_corner_fails(tmp_path):
+    with pytest.raises(RunError, match="written for corner"):
+        tables.model_table(model_folder(tmp_path, corners=("tt",), written_for="ff_hot"), ["tt"])
+
+
+def test_model_table_without_a_parameter_fails(tmp_path):
+    with pytest.raises(RunError, match="lacks a parameter"):
+        tables.model_table(model_folder(tmp_path, corners=("tt",), drop="T_FALL"), ["tt"])
+
+
+def test_garbled_model_file_fails(tmp_path):
+    folder = model_folder(tmp_path, corners=("tt",))
+    (folder / "tt_fast_0_light_1.0" / "model_parameters.json").write_text("{corner")
+    with pytest.raises(RunError, match="not the model bench"):
+        tables.model_table(folder, ["tt"])

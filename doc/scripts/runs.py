@@ -78,9 +78,10 @@ def bench_label(bench_folder):
     configuration_folder = bench_folder.parent.parent
     if (configuration_folder / "report.json").is_file():
         return run_label(configuration_folder)
-    logs = sorted(bench_folder.glob("*/run.log"), key=lambda log: log.stat().st_mtime)
+    logs = sorted(list(bench_folder.glob("*/run.log")) + list(bench_folder.glob("*/command.log")),
+                  key=lambda log: log.stat().st_mtime)
     if not logs:
-        raise RunError(f"{bench_folder}: no run folder with a run.log")
+        raise RunError(f"{bench_folder}: no run folder with a run.log or command.log")
     return f"signoff sim in {configuration_folder} of {run_date(logs[-1])}"
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -241,6 +242,50 @@ def noise_table(folder, corners):
     return list_table(title, header, rows)
 
 
+# MODEL PARAMETERS BY CORNER
+# The model bench writes the same parameters at every light of a corner, so the nominal
+# light's folder of the standard range serves.
+MODEL_COLUMNS = (("RT (kOhm)", lambda p, m: p["RT"] / 1e3, ".4g"),
+                 ("F0 (kHz)", lambda p, m: p["F0"] / 1e3, ".4g"),
+                 ("ZETA", lambda p, m: p["ZETA"], ".3f"),
+                 ("-3 dB (kHz)", lambda p, m: m["f3db_hz"] / 1e3, ".4g"),
+                 ("VREF (V)", lambda p, m: p["VREF"], ".5f"),
+                 ("V_RISE (V)", lambda p, m: p["V_RISE"], ".5f"),
+                 ("V_FALL (V)", lambda p, m: p["V_FALL"], ".5f"),
+                 ("Hysteresis (mV)", lambda p, m: (p["V_RISE"] - p["V_FALL"]) * 1e3, ".4g"),
+                 ("T_RISE (ns)", lambda p, m: p["T_RISE"] * 1e9, ".3g"),
+                 ("T_FALL (ns)", lambda p, m: p["T_FALL"] * 1e9, ".3g"))
+
+
+def model_parameters(folder, corner):
+    found = sorted(Path(folder).glob(f"{corner}_fast_0*_light_1.0/model_parameters.json"))
+    if not found:
+        raise RunError(f"{folder}: no model_parameters.json for {corner} at nominal light")
+    try:
+        data = json.loads(found[0].read_text())
+        if data["corner"] != corner:
+            raise RunError(f"{found[0]}: written for corner {data['corner']}, not {corner}")
+        return {name: (data["ranges"][name]["parameters"], data["ranges"][name]["measured"])
+                for name in ("std", "fast")}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RunError(f"{found[0]}: not the model bench's parameter file ({error})") from error
+
+
+def model_table(folder, corners):
+    rows = []
+    for corner in corners:
+        ranges = model_parameters(folder, corner)
+        for name, title in (("std", "standard"), ("fast", "fast")):
+            parameters, measured = ranges[name]
+            try:
+                rows.append([corner, title] + [number(value(parameters, measured), style)
+                                               for _, value, style in MODEL_COLUMNS])
+            except (KeyError, TypeError) as error:
+                raise RunError(f"{folder}: {corner} {title} lacks a parameter ({error})") from error
+    title = f"Channel model parameters by corner, from the model bench of the {bench_label(folder)}"
+    return list_table(title, ["Corner", "Range"] + [heading for heading, _, _ in MODEL_COLUMNS], rows)
+
+
 # SUPPLY CURRENT BY BLOCK
 
 def idd_figures(values_path):
@@ -296,7 +341,7 @@ def blocks_table(folder, values_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reStructuredText tables for the datasheet")
-    parser.add_argument("table", choices=["areas", "spec", "noise", "blocks"])
+    parser.add_argument("table", choices=["areas", "spec", "noise", "blocks", "model"])
     parser.add_argument("--out", required=True)
     parser.add_argument("--areas", default="photodiodes/areas.csv")
     parser.add_argument("--configs", nargs="+", default=None,
@@ -307,6 +352,8 @@ def main(argv=None):
                         help="folder of the noise bench's run folders, one a corner")
     parser.add_argument("--blocks", default="build/signoff/cuatrack/spec/blocks/tt",
                         help="the blocks bench's run folder at tt")
+    parser.add_argument("--model", default="build/signoff/cuatrack/spec/model",
+                        help="folder of the model bench's run folders")
     parser.add_argument("--idd", default="build/signoff/cuatrack/spec/values.csv",
                         help="values.csv of the sign-off run that holds the idd bench")
     args = parser.parse_args(argv)
@@ -322,6 +369,9 @@ def main(argv=None):
         elif args.table == "noise":
             corners = corner_names(load_configuration(args.config))
             write(args.out, args.noise, noise_table(args.noise, corners))
+        elif args.table == "model":
+            corners = corner_names(load_configuration(args.config))
+            write(args.out, args.model, model_table(args.model, corners))
         else:
             write(args.out, f"{args.blocks} and {args.idd}", blocks_table(args.blocks, args.idd))
     except RunError as error:
