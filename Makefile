@@ -5,7 +5,7 @@ BENCHES := cuatrack:spread cuatrack:tia_ac cuatrack:tia_loop cuatrack:buf_loop c
     cuatrack:bias_start cuatrack:idd cuatrack:function cuatrack:range_switch cuatrack:range_float \
     channel:channel_ac
 
-.PHONY: setup areas layout main times mismatch crossings test signoff check
+.PHONY: setup areas layout main times mismatch crossings plots tables test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -79,3 +79,20 @@ crossings:
 	signoff sim benches/crossings.toml function --corner $(CROSSINGS_WORST) \
 	    --samples 0 -j 2 --out build/crossings/function || status=1; \
 	exit $$status
+
+# DATASHEET PLOTS AND TABLES
+# From the last whole sign-off run. The noise and blocks benches name no row, so they
+# run here, into folders of their own.
+plots:
+	$(PYTHON) doc/scripts/plots.py ac --out doc/tia_ac.png
+	$(PYTHON) doc/scripts/plots.py duty --out doc/duty_light.png
+	$(PYTHON) doc/scripts/plots.py transient --out doc/function_tt.png
+
+tables:
+	signoff sim signoff/cuatrack.toml noise --samples 0 -j 2 --out build/signoff/cuatrack.sim.noise
+	signoff sim signoff/cuatrack.toml blocks --corner tt --samples 0 --out build/signoff/cuatrack.sim.blocks
+	$(PYTHON) doc/scripts/tables.py areas --out doc/generated/areas.rst
+	$(PYTHON) doc/scripts/tables.py spec --out doc/generated/spec.rst
+	$(PYTHON) doc/scripts/tables.py model --out doc/generated/model.rst
+	$(PYTHON) doc/scripts/tables.py noise --noise build/signoff/cuatrack.sim.noise/spec/noise --out doc/generated/noise.rst
+	$(PYTHON) doc/scripts/tables.py blocks --blocks build/signoff/cuatrack.sim.blocks/spec/blocks/tt --out doc/generated/blocks.rst

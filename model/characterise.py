@@ -519,11 +519,11 @@ endmodule
 """
 
 
-def run_verilog(folder, stem, sources):
+def run_verilog(folder, stem, sources, options=()):
     """Compile with Icarus and run; the log is stem.log. Raise on any failure."""
     log = folder / f"{stem}.log"
     with log.open("w") as handle:
-        for command in (["iverilog", "-g2012", "-o", f"{stem}.vvp", *map(str, sources)],
+        for command in (["iverilog", "-g2012", *options, "-o", f"{stem}.vvp", *map(str, sources)],
                         ["vvp", "-n", f"{stem}.vvp"]):
             handle.write("$ " + " ".join(command) + "\n")
             handle.flush()
