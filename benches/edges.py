@@ -44,8 +44,9 @@ def read_params(path):
     return params
 
 
-def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_waveforms(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale, whose
+    scale column (time, or frequency for .ac and .noise) must rise."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -66,11 +67,11 @@ def read_waveforms(path):
             raise WaveformError(f"{path}:{number}: not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    if len(columns.get("time", [])) < 2:
-        raise WaveformError(f"{path}: no time column with samples")
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not increase")
+    if len(columns.get(scale, [])) < 2:
+        raise WaveformError(f"{path}: no {scale} column with samples")
+    axis = columns[scale]
+    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        raise WaveformError(f"{path}: {scale} does not increase")
     return columns
 
 

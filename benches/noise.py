@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from edges import WaveformError, crossings, need, read_params, value_at  # noqa: E402
+from edges import (REFERENCE_WINDOW, TIA_WINDOW, VREF_NOMINAL, VTH_NOMINAL, WaveformError,  # noqa: E402
+                   crossings, need, read_params, read_waveforms, value_at)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -24,46 +25,10 @@ CHECK_FREQUENCY = 10e3
 RPPD_WINDOW = (0.8, 1.25)
 
 # INTENDED STATE
-VREF_NOMINAL, VTH_NOMINAL = 0.9, 1.3
-REFERENCE_WINDOW = 0.02     # share of the nominal value
-TIA_WINDOW = 0.02           # V about VREF plus the diode current times the transimpedance
 OUTPUT_BAND = 0.1           # share of VDDD about its middle for the comparator's edges
 
 
 # READING
-
-def read_columns(path, scale):
-    """Columns of an ngspice wrdata file with wr_vecnames and wr_singlescale, the first
-    column named scale and rising."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from error
-    if not lines:
-        raise WaveformError(f"{path}: empty")
-    names = lines[0].split()
-    if not names or names[0] != scale:
-        raise WaveformError(f"{path}: the first column is not {scale}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: not a number ({error})") from error
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    axis = columns[scale]
-    if len(axis) < 2:
-        raise WaveformError(f"{path}: fewer than two samples")
-    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
-        raise WaveformError(f"{path}: {scale} does not increase")
-    return columns
-
 
 def read_shares(path):
     """Integrated output noise of every generator, from ngspice's print of the noise2 plot,
@@ -220,8 +185,8 @@ def diode_current(params, name):
 # FIGURES
 
 def range_figures(folder, params, name, width):
-    tia = read_columns(folder / f"tia_{name}.txt", "frequency")
-    comparator = read_columns(folder / f"comparator_{name}.txt", "frequency")
+    tia = read_waveforms(folder / f"tia_{name}.txt", "frequency")
+    comparator = read_waveforms(folder / f"comparator_{name}.txt", "frequency")
     where = f"tia_{name}.txt"
     frequency = tia["frequency"]
     density = spectrum(tia, "density", where)
@@ -274,7 +239,7 @@ def range_figures(folder, params, name, width):
 
 def measure(folder):
     params = read_params(folder / "noise.params")
-    columns = read_columns(folder / "hysteresis.txt", "time")
+    columns = read_waveforms(folder / "hysteresis.txt", "time")
     upper, lower, at_slope = hysteresis(columns, need(params, "vddd", "params"))
     width = upper - lower
     notes = [f"band {BAND[0]:g} Hz to {BAND[1] / 1e6:g} MHz, an estimate from .noise (the devices are silent in transient)",

@@ -230,6 +230,19 @@ Plan numbers that changed
   (``doc/crossings.rst``). We left the comparator as drawn; a VCAS referred to VSS is the
   fix if the low-supply margin must grow.
 
+* The channel model takes the TIA as a pole pair (F0 and ZETA), fitted to the extracted
+  channel's AC response up to twice its -3 dB frequency. No response showed peaking, and
+  the fitted damping is 0.80 to 0.88 at every corner. The comparator's delays are taken
+  from an edge of the top-rate pattern, with the slope that the pattern gives at the
+  threshold, because the delay depends on the overdrive.
+* The plan's clearing rule "a run of more than nine equal bits" gave way to a check of
+  every new bit against the recurrence b[n] = b[n-9] ^ b[n-5] (S1 above), plus a refusal
+  of the all-zero window, so that a dark M1 track can't be accepted. A back-and-forth
+  inside a run of equal bits is still not seen; doc/logic.rst states the case and how far
+  it can carry the window.
+* The logic's flow needed a larger core than the first trial's 80 um square (10.7k um2 of
+  cells at 40 % utilisation, a 198 um die) and routing tracks on the cells' grid.
+
 Supply current by block
 -----------------------
 

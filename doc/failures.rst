@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and the fix.
+Each failure met while building the design, with its cause and the fix.
 
 Photodiodes
 -----------
@@ -125,3 +125,54 @@ Channel layout
 * **A procedure hid a Magic command.** The channel script's own ``port`` procedure
   replaced Magic's ``port make``, and the script stopped. Fix: the procedure is called
   ``terminal``.
+
+Channel model
+-------------
+
+* **AC operating point under KLU.** With KLU, gmin stepping, source stepping and the
+  transient fallback all stopped with "timestep too small" at tt in the fast range, at
+  ss_cold in the standard range and at ff_hot in both. Fix: nodesets on every net of the
+  channel, bias and buffer, taken from the dark state at the end of the characterisation
+  transient. Newton then converges at once at every corner and range.
+* **Nodesets on the ladder taps.** A nodeset on a ladder tap stopped ngspice with
+  "doAnalyses: out of memory" under KLU. Fix: the ladder's nets get none.
+* **Six digits.** ``meas`` keeps seven digits and ``echo $&x`` six, too few for the
+  nodesets. Fix: the state is written with ``print`` under ``set numdgt=10``.
+* **A vector hid a net.** After ``let ib1 = @n...[ids]``, ``v(ib1)`` returned the current,
+  and the nodesets were wrong. Fix: the state is read before the waveform vectors exist.
+* **Start-up dominated the run.** The unpowered start costs about 7.7 s of CPU in each
+  transient. Fix: one transient serves both ranges (RANGE switched through 1 kOhm), and
+  the transistor half runs two channels instead of the top's three.
+* **A moved reference stopped the bench.** The top benches' state check refuses a VREF more
+  than 2 % off, so the ladder-tap fault stopped the model bench before any figure. Fix: the
+  model bench measures the blocks as they are and accepts a reference up to 20 % off; the
+  rows judge the result.
+
+Track-selection logic and flow
+------------------------------
+
+* **Phantom read after reset.** With the shaft at rest while INC was high, the
+  synchroniser's reset value followed by the real 1 looked like a rising INC edge, so
+  ``valid`` came up one read early. Fix: no edge is taken until the synchronisers hold
+  three real samples.
+* **A rule that no case reached.** With identical channel models, the M1 and INC edges at
+  a boundary landed in the same clock, the recurrence check always cleared ``valid``
+  first, and deleting the M1 boundary rule still passed. Fix in the bench: a 0.8 us skew
+  between the channels, a 1.9:1 speed step on an M1 edge and a dark M1 track.
+* **Placement at 197 % utilisation.** The 80 um core from the first flow trial is too small
+  for this logic (10.7k um2 of cells). Fix: ``CORE_UTILIZATION = 40``.
+* **Five minutes of flow.** The platform's routing tracks miss the cells' grid, and pin
+  access took 68 s in global routing alone. Fix: tracks at 0.48 and 0.42 um on Metal1 to
+  Metal5 (flow/tracks.tcl), 3 min 11 s in all on two cores.
+
+Datasheet benches
+-----------------
+
+* **Delay in the hysteresis.** At a 1 mV/us ramp the comparator's delay added 0.4 mV to the
+  measured hysteresis. Fix: ramps at 2 and 1 mV/us, with the delay extrapolated out.
+* **Time that did not increase.** Two time points less than 1e-15 s apart printed as equal
+  with wrdata's default digits, and edges.py refused the record. Fix: ``set numdgt=15``.
+* **Variables in file names.** In ``wrdata tia_$range.txt`` ngspice read the variable as
+  ``range.txt``. Fix: the whole name is set in each branch.
+* **meas lines read as figures.** signoff reads every ``name = number`` line of a deck's
+  output. Fix: meas printouts go to /dev/null, each under a name of its own.

@@ -81,8 +81,11 @@ def run_flow(work):
     command = ["make", "-f", str(Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
     log = work / "flow.log"
+
+    # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, as in CI.
+    environment = dict(os.environ, TMPDIR="/tmp")
     with log.open("w") as output:
-        result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = "".join(log.read_text().splitlines(keepends=True)[-20:])
         raise FlowError(f"flow failed with exit {result.returncode}, see {log}\n{tail}")

@@ -78,23 +78,15 @@ module tb_lfsr #(
     // CHECK
     // Element n is read on M1 at n + 0.5 and on M2 at n + 1. A quarter element after the
     // M1 read the window must hold elements n down to n - 8 and be valid, and the M2 read
-    // of element n - 1 must have agreed.
-    bit code [0:ELEMENTS-1];
+    // of element n - 1 must have agreed. The expected bits are the encoder's own code.
     logic [8:0] expected;
-    bit [8:0] state;
     int errors = 0;
 
     initial begin
-        state = 9'd1;
-        for (int n = 0; n < ELEMENTS; n++) begin
-            code[n] = state[0];
-            state = {state[0] ^ state[4], state[8:1]};
-        end
-
         for (int n = 0; n < ELEMENTS; n++) begin
             #((n + 0.75 + LEAD_IN) / RATE * 1.0e9 - $realtime);
             for (int k = 0; k < 9; k++)
-                expected[k] = code[(n - k + ELEMENTS) % ELEMENTS];
+                expected[k] = optics.code[(n - k + ELEMENTS) % ELEMENTS];
             if (window !== expected || valid !== 1'b1 || disagree !== 1'b0) begin
                 errors++;
                 if (errors <= 10)

@@ -181,7 +181,7 @@ def test_noise_of_an_ideal_tia(tmp_path):
 
 def test_hysteresis_takes_out_the_delay(tmp_path):
     write_hysteresis(tmp_path, upper=0.02, lower=-0.01)
-    columns = noise.read_columns(tmp_path / "hysteresis.txt", "time")
+    columns = noise.read_waveforms(tmp_path / "hysteresis.txt", "time")
     upper, lower, at_slope = noise.hysteresis(columns, VDDD)
     assert upper == pytest.approx(0.02, abs=1e-6)
     assert lower == pytest.approx(-0.01, abs=1e-6)

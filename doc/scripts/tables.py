@@ -19,10 +19,10 @@ SCRIPT = "doc/scripts/tables.py"
 SOURCES = {
     "spread": "extraction", "tia_ac": "extraction", "startup": "extraction", "idd": "extraction",
     "function": "extraction", "range_switch": "extraction", "range_float": "extraction",
-    "channel_ac": "extraction", "flow": "extraction",
+    "channel_ac": "extraction", "flow": "routed logic",
     "tia_loop": "schematic", "buf_loop": "schematic", "bias_start": "schematic",
     "noise": "schematic", "blocks": "schematic",
-    "model": "model", "lfsr": "model", "logic": "model",
+    "model": "model", "lfsr": "model and RTL", "logic": "RTL and model",
 }
 AGREEMENT = 1e-4            # our worst against report.json's figure, relative
 SUM_AGREEMENT = 0.01        # uA, the blocks and the run's own total

@@ -1,0 +1,269 @@
+cuatrack datasheet
+==================
+
+cuatrack is a three-channel photocurrent readout for the absolute tracks of a reflective
+hybrid optical encoder, on IHP SG13G2 with sg13_hv devices. It reads two M-code tracks
+(M1 and M2, half a code element apart) and one incremental track (INC), and gives 1.2 V
+logic levels to the track-selection logic in the core. Every channel sees the same peak
+photocurrent because each photodiode is sized from the Lambertian irradiance at its
+position, so one common threshold serves all three channels and no channel has its own
+gain, offset or trim. The main figure is the channel-to-channel agreement of the duty
+cycle.
+
+Each channel is a shunt-feedback TIA (folded-cascode OTA, switched rppd feedback and a
+MIM feedback capacitor) followed by a continuous-time comparator with cross-coupled
+hysteresis and a down-shifter to VDDD. A constant-gm bias with start-up and a VBG-driven
+rhigh ladder with a two-stage Miller buffer are shared. The ladder sets the TIA reference
+VREF (0.9 V) and the common threshold VTH (1.3 V), which sits at mid-swing for the
+nominal 0.8 V signal in either range.
+
+Block diagram
+-------------
+
+::
+
+    PD_M1  ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_M1 --+
+    PD_M2  ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_M2 --+-> track_select (core)
+    PD_INC ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_INC -+      -> 9-bit window
+               ^ VREF 0.9 V     ^ VTH 1.3 V        ^ IB 5 uA each
+    VBG 1.2 V ->[ buffer ]->[ ladder, 13 rhigh units ]    [ constant-gm bias ]-> IB1..IB4
+    RANGE ----> every channel's feedback switch (pull-down: floating selects standard)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - Analog supply, 2.7 to 3.6 V
+   * - VDDD
+     - supply
+     - Logic supply of the output shifters, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - Common ground and substrate
+   * - VBG
+     - analog in
+     - 1.2 V reference from the chip's bandgap (the benches drive it through 1 kOhm)
+   * - RANGE
+     - digital in, VDD level
+     - Low or floating: standard range. High (VDD): fast range. 1 uA pull-down to VSS
+   * - PD_M1, PD_M2, PD_INC
+     - analog in
+     - Photodiode cathodes (anodes on VSS); photocurrent flows out of the pin into the TIA
+   * - OUT_M1, OUT_M2, OUT_INC
+     - digital out, VDDD level
+     - High while the track is lit above the common threshold
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 2.7 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Photodiode capacitance
+     - up to 10 pF (largest diode), scaled with area
+   * - Dark current
+     - 0.05 nA at 27 C in the largest diode, doubling every 10 C, scaled with area
+   * - Light pattern
+     - raised-cosine edges a quarter period long, 0.8 to 1.2 of nominal light
+
+Ranges
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - RANGE
+     - Transimpedance
+     - Nominal peak current
+     - Swing at nominal light
+     - Top pattern rate
+   * - standard
+     - low or open
+     - 1 MOhm
+     - 0.8 uA
+     - 0.8 V
+     - 25 kHz
+   * - fast
+     - VDD
+     - 250 kOhm
+     - 3.2 uA
+     - 0.8 V
+     - 100 kHz
+
+Compensated photodiode areas
+----------------------------
+
+The LED lights the disc from one side, so the irradiance at each photodiode position
+falls with distance as E = z^(m+1) I0 / ((x-X)^2 + (y-Y)^2 + z^2)^((m+3)/2) with
+m = 0.9009. photodiodes/areas.py integrates this over each of the eleven positions of
+each M-code track and over the incremental diode, and sets each diode's height so that
+every one gives the same 0.8 uA peak photocurrent at nominal light. The area share sets
+each diode's capacitance (10 pF at share 1) and dark current. The nearest diode (m1_06)
+has 0.716 of the farthest's area (m2_01).
+
+.. include:: generated/areas.rst
+
+Specification
+-------------
+
+Each row below is held at the four locked corners (tt; ss_cold: ss, 2.7 V, -40 C;
+ss_hot: ss, 2.7 V, 125 C; ff_hot: ff, 3.6 V, 125 C; resistors, capacitors and bipolars
+at their worst case with ss and best case with ff). Rows with a light or range list are
+held at every combination. The source says what was simulated: the extraction (the
+drawn channel's C-only extraction with the bias, buffer and ladder as schematics), the
+schematic, the model, or the routed logic.
+
+.. include:: generated/spec.rst
+
+The main figure is met with more than half its margin left. The duty-cycle spread between
+the nearest and the farthest diode is at most 0.664 points on the extracted channel (ff_hot,
+standard range, 0.8 light), and 0.462 points in the worst of 20 fixed-seed mismatch
+samples, with no trim. Each channel's duty cycle at nominal light lies between 48.45 and
+53.37 %. The figures come from the signoff run of cuatrack of 2026-12-24 (SIGNOFF PASS) and the signoff run of
+channel of the same day (SIGNOFF PASS).
+
+Crossings and mismatch
+----------------------
+
+The locked corners pair the low supply with slow devices and the high supply with fast
+ones. ``make crossings`` of 2026-12-24 ran the eight other crossings of process, supply,
+temperature and passives on the same circuit (doc/crossings.rst), with fixed seeds and
+the specification's limits. Every row they carry was met. The worst spread was 0.681
+points (ss devices, bcs passives, 2.7 V, 125 C), the least fast-range bandwidth 493.6 kHz
+(ff devices, wcs passives, 3.6 V, -40 C), and the least buffer phase margin 66.0 degrees.
+At the slow, low-supply, hot crossing the comparator's input pair leaves saturation at its
+decision, so its hysteresis grows to about 93 mV, which moves every channel's duty cycle
+alike. ``make mismatch`` of the same day ran 100 fixed-seed samples of the spread bench on
+the extraction in the fast range at 0.8 light (where the 20-sample row came out worst):
+worst 0.731 points (sample 31), mean 0.193, sigma 0.153, against the 3-point limit.
+
+Channel model
+-------------
+
+model/channel.sv is a real-number model of one channel for system simulation. It takes
+the diode's whole current (photocurrent plus dark current at the area share and
+temperature), passes it through the transimpedance RT with the pole pair F0 and ZETA,
+and decides with rising and falling thresholds on the TIA output, each followed by its
+own delay. The parameters come from the model bench at each corner, which simulates the
+extracted channel with the shared blocks: the AC response of each range with the
+farthest diode, slow ramps both ways for the thresholds, and an edge of the top-rate
+pattern for the delays. The model then runs in Icarus on the spread bench's pattern
+beside the transistors, and row model_duty holds their duty cycles within 1 point.
+The model runs in Icarus 13 and in Verilator 5.
+
+.. include:: generated/model.rst
+
+.. figure:: tia_ac.png
+
+   Transimpedance of the extracted channel with the farthest diode, both ranges, at every
+   corner (AC analysis of the model bench, signoff run of cuatrack of 2026-12-24).
+
+Noise and hysteresis margin
+---------------------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so
+the figures below are an estimate from ``.noise`` on the schematic (benches/noise.sp),
+with the farthest diode at half its peak light, which puts the TIA output at VTH, where
+the comparator decides. The bench diode is behavioural and makes no shot noise, so
+benches/noise.py adds 2q(I_photo + I_dark) times the transimpedance squared. The
+comparator's own input noise is not included, because its latch is decided at the
+operating point. The margin is the hysteresis over the rms noise at the comparator's
+input. The rppd feedback units do make noise in ``.noise``: at 10 kHz their part of the
+output density is 1.003 to 1.012 times sqrt(4kT/Rf) times the transimpedance at every
+corner.
+
+.. include:: generated/noise.rst
+
+Supply current by block
+-----------------------
+
+Taken from a transient with the patterns running, each block on its own supply source,
+on the schematic at 3.3 V and 27 C (benches/blocks.sp). The sum of every source lies
+0.04 uA (standard) and 0.10 uA (fast) below row supply_current, whose idd bench runs the
+same patterns on the extracted channel.
+
+.. include:: generated/blocks.rst
+
+Track-selection logic
+---------------------
+
+logic/track_select.sv runs on a 20 MHz clock in the 1.2 V core. It reads M1 at every
+rising INC edge and M2 at every falling one, where each is centred, shifts one bit per
+element into a 9-bit window, and flags a disagreement between the two reads. ``valid`` is
+cleared at reset, when an M edge meets the INC edge at which its track is read, when the
+INC half period changes by more than 2:1, after four half periods with no INC edge, and
+when a new bit breaks the M-code's recurrence; it is set again after nine bits that
+follow the recurrence. A back-and-forth inside a run of equal bits leaves the window
+whole elements ahead with ``valid`` high, for at most eight elements, and no check can
+see it. doc/logic.rst gives the ports, the rules and this case in full.
+
+In the signoff run of cuatrack of 2026-12-24 the self-checking bench (logic/tb_track_select.sv, three channel
+models at their typical parameters in both ranges, 13 cases each: forward motion,
+acceleration, reversal on either track, dither over a rising and a falling INC edge, the
+back-and-forth of review S1, the run ambiguity, a stall, reset in mid-element, a
+disagreement on either track and a dark M1 track) gave no failed check, and the Icarus
+reset test found no unknown output. Model and logic read all 511 elements of the M-code
+with no bit error at 0.8 and 1.2 light, in both ranges, at every corner, each run with the
+model characterised at its own corner (lfsr bench, a stretch row).
+
+The kit's stock OpenROAD flow routes the logic with no violation. The worst setup slack is
+38.49 ns (slow corner) and the worst hold slack 0.110 ns (fast corner), with 5 % early and
+late derates on the 50 ns clock. The routed block is 39361 um2 (a 198 um square die at
+40 % core utilisation) with 11503 um2 of cells, 93 of them flip-flops.
+
+Channel layout
+--------------
+
+The channel (TIA, comparator, range inverter and bias diode) is drawn in Magic from the
+kit's generators. The OTA and comparator input pairs are common-centroid rows with end
+dummies, and the four 250 kOhm feedback units are 32 straight rppd segments with end
+dummies under the MIM capacitors. It measures 16189 um2 and passes the kit's DRC and LVS
+(signoff/channel.toml).
+
+.. figure:: channel_layout.png
+
+   The drawn channel.
+
+.. figure:: duty_light.png
+
+   Duty cycle of the nearest and farthest channel against light at the top rate, every
+   corner, extracted channel (spread bench, signoff run of cuatrack of 2026-12-24).
+
+.. figure:: function_tt.png
+
+   Light, TIA outputs and outputs over 16 elements of the M-code in the standard range at
+   tt, extracted channel (function bench, signoff run of cuatrack of 2026-12-24).
+
+Integration notes
+-----------------
+
+* RANGE is a VDD-level input. Drive it to VSS or leave it open for the standard range
+  and to VDD for the fast range. Its pull-down draws 0.98 uA at tt and 1.20 uA at ff_hot
+  when driven high, and holds an open pin at 11 to 17 mV against 100 nA of leakage.
+* VDDD must be the 1.2 V core supply of the logic that reads OUT_M1, OUT_M2 and OUT_INC.
+  Each output was simulated driving one kit inverter input.
+* VBG is the chip's 1.2 V reference. VREF and VTH follow it as 9/12 and 13/12 of VBG.
+* In a larger deck, start the IP unpowered: VDD, VDDD, VBG and RANGE as PWL sources from
+  0 V at time zero to their values in 1 us or more, a transient with ``uic``, and the
+  options ``method=gear reltol=1e-4 trtol=1 klu``. ngspice finds no DC operating point of
+  the whole IP, because each comparator's hysteresis latch sits on its TIA output. Allow
+  10 us after the ramp before an output is used. KLU is not for ``.noise``.
+* For small-signal figures, use a small current step on the diode node and the step
+  response, or nodesets from the dark state of a transient, as the model bench does.

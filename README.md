@@ -84,15 +84,16 @@ Every top-level bench simulates the drawn channel's extraction (Magic, C only) w
 bias, buffer and ladder as schematics; the loop benches (tia_pm, buf_pm) and bias_start
 simulate schematics. signoff's table labels the rows of signoff/cuatrack.toml "met on the
 schematic" because they name no drawn cell, while its notes list only bias, refbuf, ladder
-and the logic load as schematics; the Source column below says what was simulated.
-"Typical" is the tt corner, "worst" the worst over tt, ss_cold, ss_hot and ff_hot (and the
-20 mismatch samples where the row has them). The figures come from
-`signoff run signoff/cuatrack.toml` and `signoff run signoff/channel.toml` of 2026-12-24
-(820 s and 17 s wall on 8 cores, SIGNOFF OPEN and SIGNOFF PASS). CPU time is per run of
-the bench at tt, from `make times` of the same day (user time including signoff's own
-overhead).
-`.ci/run` on a clean clone with an empty HOME, on the same day, exited 0 with 255 tests
-passed and the same figures, in 1006 s wall for `make check` on 8 cores.
+and the logic load as schematics; the Source column below says what was simulated. The
+model and lfsr benches simulate the extracted channel for the model's parameters and
+then run the model; the model bench also runs the extracted channel on the spread
+pattern, to compare. "Typical" is the tt corner, "worst" the worst over tt, ss_cold,
+ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figures come
+from `signoff run signoff/cuatrack.toml` and `signoff run signoff/channel.toml` of
+2026-12-24 (1411 s and under 30 s wall on 8 cores, both SIGNOFF PASS; every planted fault was
+caught). CPU time is per run of the bench at tt: from `make times` of the same day for
+the decks (user time including signoff's own overhead), from the bench's own `cpu:` line
+for model and lfsr, and wall time for logic and flow.
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
@@ -113,10 +114,14 @@ passed and the same figures, in 1006 s wall for `make check` on 8 cores.
 | range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | 20 s |
 | range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | 20 s |
 | range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | 20 s |
-| model_duty | at most 1 point | not built | | model | | |
-| logic_failures, logic_reset_unknown | 0 | not built | | | | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | not built | | | | |
-| lfsr_bit_errors (stretch) | 0 | not built | | model | | |
+| model_duty | at most 1 point | 0.0015 to 0.054 | 0.056 (ff_hot, fast, 0.8 light) | model against extraction | model | 30 s |
+| model_duty_window (own) | 44 to 56 % | 49.59 to 49.84 | 48.46 to 53.37 (ss_hot, standard) | model | model | 30 s |
+| logic_failures | 0 failures | 0 (13 cases, both ranges) | (one corner) | RTL and model | logic | 64 s wall |
+| logic_reset_unknown | 0 outputs | 0 | (one corner) | RTL | logic | 64 s wall |
+| flow_setup_slack | at least 0 ns | | 38.49 (slow) | routed logic | flow | 195 s wall, 2 cores |
+| flow_hold_slack | at least 0 ns | | 0.110 (fast) | routed logic | flow | 195 s wall, 2 cores |
+| flow_route_violations | 0 | | 0 | routed logic | flow | 195 s wall, 2 cores |
+| lfsr_bit_errors (stretch) | 0 errors | 0 | 0 at every corner, 0.8 and 1.2 light, both ranges | model and RTL | lfsr | 30 s |
 
 The drawn channel passes the kit's DRC with no error and matches its schematic in LVS
 (signoff/channel.toml). Its extraction puts 2.6 fF of wiring between IN and the TIA output
@@ -124,8 +129,11 @@ and 1.1 fF between IN and the fast-range capacitor node, 24 fF on IN and 62 fF o
 output. Rows marked (own) belong to the project's configuration, not to the
 specification's lock. The planted faults are caught: fast_switch_tap (the fast-range
 switch on the wrong tap, in the schematic and the drawing alike) fails tia_bw_fast,
-startup_gate_vdd fails bias_startup, and comparator_inputs_swapped (the comparator's input
-stubs swapped in the channel layout) fails LVS.
+startup_gate_vdd fails bias_startup, ladder_tap_high (VREF taken one ladder unit high)
+moves the model's duty cycle to 57.14 % at ss_hot and fails model_duty_window,
+recurrence_tap (the logic's second recurrence tap one place off) fails logic_failures
+with 1878 failed checks, and comparator_inputs_swapped (the comparator's input stubs
+swapped in the channel layout) fails LVS.
 
 Outside CI, `make crossings` of 2026-12-24 met every row it carries at the eight
 crossings of process, supply, temperature and passives (worst spread 0.681 points at ss
@@ -135,6 +143,24 @@ spread of 0.731 points over 100 samples (mean 0.193, sigma 0.153) in the fast ra
 0.8 light. Both are recorded in doc/crossings.rst. At the slow low-supply hot crossing
 the comparator's input pair leaves saturation at its decision, which widens its
 hysteresis but misses no row (doc/crossings.rst, doc/design_review.rst).
+
+## Model and logic
+
+model/channel.sv is a real-number SystemVerilog model of one channel: the diode's whole
+current into a transimpedance with a pole pair, then rising and falling thresholds, each
+with its own delay. model/characterise.py is a command bench that, at each corner,
+simulates the extracted channel with the shared blocks for the model's parameters (AC
+response of both ranges, thresholds from slow ramps, delays from a pattern edge, VREF and
+VTH), runs the model in Icarus and the transistors on the spread pattern, and prints the
+difference of their duty cycles (row model_duty). model/encoder.sv gives the light on the
+three tracks as a function of shaft position, and model/photodiode.sv the bench diode.
+
+logic/track_select.sv reads the centred M-code track on every INC edge into a checked 9-bit
+window on a 20 MHz clock (doc/logic.rst). logic/run.py runs its self-checking bench
+around three channel models and its Icarus reset test, flow/run.py takes it through the
+kit's stock OpenROAD flow at the slow and fast corners, and model/lfsr.py runs three
+models and the logic over the whole M-code at each corner. doc/datasheet.rst collects
+the IP's figures, with tables made by `make tables` and plots by `make plots`.
 
 ## Commands
 
@@ -152,14 +178,18 @@ The tests (what CI runs):
 `make crossings` runs each block's shortest bench at the supply, temperature and process
 crossings, `make mismatch` runs the spread bench over 100 fixed-seed samples, and
 `make times` runs each bench at tt alone and prints its CPU time. `make areas` regenerates
-the diode table.
+the diode table. After a whole sign-off run, `make tables` runs the noise and block-current
+benches and writes the datasheet's tables (doc/generated/), and `make plots` redraws its
+plots from the run's folders.
 
 ## Tools
 
 The project needs ngspice (45), Magic and KLayout's Python module (`$PYTHON_EXE`, for
-layout/extblock.py, layout/rules.py and the layout picture), the IHP SG13G2 PDK under
-`PDK_ROOT`, Python 3 with numpy, scipy and pytest (requirements.txt), and `signoff`, the
-project's sign-off command, which runs the kit's DRC and Magic with netgen for LVS. Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. Until every row is met
-and every part is built, the run ends `SIGNOFF OPEN`, with the open items in
+layout/extblock.py, layout/rules.py and the layout picture), Icarus Verilog (13) for the
+model and the logic's benches, Verilator (5) for a test of the model, OpenROAD-flow-scripts
+(`FLOW_HOME`, with Yosys and OpenROAD) for the logic's flow, the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), and
+`signoff`, the project's sign-off command, which runs the kit's DRC and Magic with netgen
+for LVS. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until every
+row is met and every part is built, the run ends `SIGNOFF OPEN`, with the open items in
 signoff/pending.
