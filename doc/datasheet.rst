@@ -214,8 +214,9 @@ follow the recurrence. A back-and-forth inside a run of equal bits leaves the wi
 whole elements ahead with ``valid`` high, for at most eight elements, and no check can
 see it. doc/logic.rst gives the ports, the rules and this case in full.
 
-In the signoff run of cuatrack of 2026-12-24 the self-checking bench (logic/tb_track_select.sv, three channel
-models at their typical parameters in both ranges, 13 cases each: forward motion,
+In the signoff run of cuatrack of 2026-12-24 the self-checking bench
+(logic/tb_track_select.sv: three channel models at the model's typical standard-range
+parameters, with the fast range's 250 kOhm in the fast range; 13 cases in each range: forward motion,
 acceleration, reversal on either track, dither over a rising and a falling INC edge, the
 back-and-forth of review S1, the run ambiguity, a stall, reset in mid-element, a
 disagreement on either track and a dark M1 track) gave no failed check, and the Icarus

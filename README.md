@@ -94,6 +94,8 @@ from `signoff run signoff/cuatrack.toml` and `signoff run signoff/channel.toml` 
 caught). CPU time is per run of the bench at tt: from `make times` of the same day for
 the decks (user time including signoff's own overhead), from the bench's own `cpu:` line
 for model and lfsr, and wall time for logic and flow.
+`.ci/run` on a clean clone with an empty HOME, on the same day, exited 0 with 424 tests
+passed and the same table, in 1407 s wall for `make check` on 8 cores.
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
