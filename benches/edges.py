@@ -173,17 +173,24 @@ def last_dark(time, light, at):
     raise WaveformError(f"no dark stretch ends before {at:.4g} s")
 
 
+def reference_problems(vref, vth, window=REFERENCE_WINDOW):
+    """A description of VREF or VTH where either lies more than window (a share of its
+    nominal value) from it."""
+    problems = []
+    for name, value, nominal in (("vref", vref, VREF_NOMINAL), ("vth", vth, VTH_NOMINAL)):
+        if abs(value - nominal) > window * nominal:
+            problems.append(f"{name} {value:.4g} V, intended {nominal:g} V")
+    return problems
+
+
 def check_state(columns, params, channels=CHANNELS, reference_window=REFERENCE_WINDOW):
     """Raise unless the references, every TIA output and every bias current sit where the
     working circuit puts them. Each TIA output is read at the end of its latest dark stretch.
     reference_window is the share of its nominal value by which VREF or VTH may be off."""
     time = columns["time"]
     at = need(params, "t_check", "params")
-    problems = []
-    for name, nominal in (("vref", VREF_NOMINAL), ("vth", VTH_NOMINAL)):
-        value = value_at(time, need(columns, name, "waveforms"), at)
-        if abs(value - nominal) > reference_window * nominal:
-            problems.append(f"{name} {value:.4g} V, intended {nominal:g} V")
+    problems = reference_problems(value_at(time, need(columns, "vref", "waveforms"), at),
+                                  value_at(time, need(columns, "vth", "waveforms"), at), reference_window)
     dark, rf = need(params, "dark", "params"), need(params, "rf", "params")
     vref = need(columns, "vref", "waveforms")
     for channel in channels:
@@ -203,29 +210,32 @@ def check_state(columns, params, channels=CHANNELS, reference_window=REFERENCE_W
 
 # FIGURES
 
-def duty(columns, params):
-    """Duty cycle of each output over whole periods from t_start, and the spread
-    between the nearest (m1) and farthest (m2) channels."""
+def duty_cycle(columns, params, channel):
+    """Duty cycle of one output in percent, over whole periods from t_start."""
     vddd, period, start = (need(params, name, "params") for name in ("vddd", "period", "t_start"))
     periods = int(round(need(params, "periods", "params")))
-    figures = []
-    for channel in CHANNELS:
-        edges = output_edges(columns, channel, vddd)
-        rises = [at for at, direction in edges if direction > 0 and at >= start]
-        if len(rises) < periods + 1:
-            raise WaveformError(f"out_{channel}: {len(rises)} rising edges after {start:g} s, "
-                                f"{periods + 1} needed")
-        rises = rises[:periods + 1]
-        high = 0.0
-        for first, last in zip(rises, rises[1:]):
-            if abs(last - first - period) > 0.01 * period:
-                raise WaveformError(f"out_{channel}: rising edges {last - first:.4g} s apart, "
-                                    f"the period is {period:.4g} s")
-            falls = [at for at, direction in edges if direction < 0 and first < at < last]
-            if len(falls) != 1:
-                raise WaveformError(f"out_{channel}: {len(falls)} falling edges in one period")
-            high += falls[0] - first
-        figures.append(("duty_pct", 100 * high / (rises[-1] - rises[0])))
+    edges = output_edges(columns, channel, vddd)
+    rises = [at for at, direction in edges if direction > 0 and at >= start]
+    if len(rises) < periods + 1:
+        raise WaveformError(f"out_{channel}: {len(rises)} rising edges after {start:g} s, "
+                            f"{periods + 1} needed")
+    rises = rises[:periods + 1]
+    high = 0.0
+    for first, last in zip(rises, rises[1:]):
+        if abs(last - first - period) > 0.01 * period:
+            raise WaveformError(f"out_{channel}: rising edges {last - first:.4g} s apart, "
+                                f"the period is {period:.4g} s")
+        falls = [at for at, direction in edges if direction < 0 and first < at < last]
+        if len(falls) != 1:
+            raise WaveformError(f"out_{channel}: {len(falls)} falling edges in one period")
+        high += falls[0] - first
+    return 100 * high / (rises[-1] - rises[0])
+
+
+def duty(columns, params):
+    """Duty cycle of each output, and the spread between the nearest (m1) and farthest (m2)
+    channels."""
+    figures = [("duty_pct", duty_cycle(columns, params, channel)) for channel in CHANNELS]
     figures.append(("spread_pts", abs(figures[0][1] - figures[1][1])))
     return figures
 

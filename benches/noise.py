@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from edges import (REFERENCE_WINDOW, TIA_WINDOW, VREF_NOMINAL, VTH_NOMINAL, WaveformError,  # noqa: E402
-                   crossings, need, read_params, read_waveforms, value_at)
+from edges import (TIA_WINDOW, WaveformError, crossings, need, read_params, read_waveforms,  # noqa: E402
+                   reference_problems, value_at)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -163,11 +163,7 @@ def hysteresis(columns, vddd):
 # STATE CHECK
 
 def check_state(params, name, transimpedance):
-    problems = []
-    for node, nominal in (("vref", VREF_NOMINAL), ("vth", VTH_NOMINAL)):
-        value = need(params, f"{node}_{name}", "params")
-        if abs(value - nominal) > REFERENCE_WINDOW * nominal:
-            problems.append(f"{node} {value:.4g} V, intended {nominal:g} V")
+    problems = reference_problems(need(params, f"vref_{name}", "params"), need(params, f"vth_{name}", "params"))
     current = diode_current(params, name)
     expected = need(params, f"vref_{name}", "params") + current * transimpedance[0]
     value = need(params, f"tiaout_{name}", "params")
