@@ -579,14 +579,8 @@ def edge_columns(events, channels, vddd, stop):
 
 
 def duty_cycles(columns, params, channels):
-    """Duty cycle of each output by edges.duty, which reads the three outputs of the top:
-    each channel is handed to it as all three."""
-    result = {}
-    for channel in channels:
-        output = need(columns, f"out_{channel}", "waveforms")
-        single = {"time": columns["time"], **{f"out_{other}": output for other in edges.CHANNELS}}
-        result[channel] = edges.duty(single, params)[0][1]
-    return result
+    """Duty cycle of each output, by the top benches' own measurement."""
+    return {channel: edges.duty_cycle(columns, params, channel) for channel in channels}
 
 
 def run_model(results, name, light, temp, folder, diodes):
@@ -618,19 +612,26 @@ def run_transistors(corner, name, light, folder=None):
 
 
 def diode_shares(path=ROOT / "benches" / "lib" / "diodes.sp"):
-    """Area share a and current share k of the nearest and farthest position, from the
-    bench's diode table: {"nearest": (a, k), "farthest": (a, k)}."""
+    """Area share a and current share k of the nearest, farthest and incremental diode,
+    from the bench's diode table: {"nearest": (a, k), "farthest": (a, k), "inc": (a, k)}.
+    A share is a number or names another parameter in braces, as a_nearest={a_m1_06} does."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from error
     values = {name: float(value) for name, value in re.findall(r"\b(\w+)=([0-9.]+)\b", text)}
+
+    def share(token):
+        return values.get(token[1:-1]) if token.startswith("{") else float(token)
+
     shares = {}
-    for position in ("nearest", "farthest"):
-        named = re.search(rf"a_{position}=\{{(\w+)\}}\s+k_{position}=\{{(\w+)\}}", text)
-        if not named or named.group(1) not in values or named.group(2) not in values:
-            raise BenchError(f"{path}: no area and current share for the {position} position")
-        shares[position] = (values[named.group(1)], values[named.group(2)])
+    for position, described in (("nearest", "the nearest position"), ("farthest", "the farthest position"),
+                                 ("inc", "the incremental diode")):
+        found = re.search(rf"\ba_{position}=(\{{\w+\}}|[0-9.]+)\s+k_{position}=(\{{\w+\}}|[0-9.]+)", text)
+        pair = found and (share(found.group(1)), share(found.group(2)))
+        if not pair or None in pair:
+            raise BenchError(f"{path}: no area and current share for {described}")
+        shares[position] = pair
     return shares
 
 

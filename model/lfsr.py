@@ -20,25 +20,13 @@ STEP_SHARE = 0.1
 RESULT = re.compile(r"^elements (\d+) errors (\d+)$", re.M)
 
 
-def inc_shares(path=ROOT / "benches" / "lib" / "diodes.sp"):
-    """Area and current share of the incremental diode."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from error
-    found = re.search(r"\ba_inc=([0-9.]+)\s+k_inc=([0-9.]+)", text)
-    if not found:
-        raise BenchError(f"{path}: no area and current share for the incremental diode")
-    return float(found.group(1)), float(found.group(2))
-
-
-def bench_parameters(parameters, name, light, temp, diodes, inc):
+def bench_parameters(parameters, name, light, temp, diodes):
     """Top-level parameter values of tb_lfsr for one range."""
     step = STEP_SHARE / (2 * math.pi * parameters["F0"])
     values = dict(parameters, STEP=step, IPK=characterise.PEAK[name], LIGHT=light, TEMP=temp,
                   RATE=characterise.RATE[name])
     (values["A_M1"], values["K_M1"]), (values["A_M2"], values["K_M2"]) = diodes["nearest"], diodes["farthest"]
-    values["A_INC"], values["K_INC"] = inc
+    values["A_INC"], values["K_INC"] = diodes["inc"]
     return values
 
 
@@ -53,10 +41,10 @@ def read_result(log):
     return errors
 
 
-def run_range(results, name, light, corner, diodes, inc):
+def run_range(results, name, light, corner, diodes):
     folder = corner.folder / f"lfsr_{name}"
     folder.mkdir(exist_ok=True)
-    values = bench_parameters(results[name]["parameters"], name, light, corner.temp, diodes, inc)
+    values = bench_parameters(results[name]["parameters"], name, light, corner.temp, diodes)
     overrides = [f"-Ptb_lfsr.{key}={value:.9e}" for key, value in values.items()]
     log = characterise.run_verilog(folder, "tb_lfsr", SOURCES, overrides)
     return read_result(log), log
@@ -68,7 +56,7 @@ def main():
         light = float(os.environ.get("SIGNOFF_LIGHT", "nan"))
         if not light > 0:
             raise BenchError("SIGNOFF_LIGHT is not set or not a positive number")
-        diodes, inc = characterise.diode_shares(), inc_shares()
+        diodes = characterise.diode_shares()
 
         results = characterise.characterise(corner)
         characterise.write_parameters(corner.folder / "model_parameters.json", corner, results)
@@ -76,7 +64,7 @@ def main():
 
         errors = {}
         for name in characterise.RANGES:
-            errors[name], log = run_range(results, name, light, corner, diodes, inc)
+            errors[name], log = run_range(results, name, light, corner, diodes)
             for line in log.splitlines():
                 if line.startswith("element "):
                     print(f"{name} {line}")

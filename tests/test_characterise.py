@@ -255,6 +255,36 @@ def test_diode_shares_from_the_table(tmp_path):
         characterise.diode_shares(tmp_path / "none.sp")
 
 
+TABLE = """.param a_m1_01=0.95 k_m1_01=1.0
+.param a_m2_01=1.000000 k_m2_01=0.980000
+.param a_nearest={a_m1_01} k_nearest={k_m1_01}
+.param a_farthest={a_m2_01} k_farthest={k_m2_01}
+"""
+
+
+def test_incremental_shares_are_read(tmp_path):
+    path = tmp_path / "diodes.sp"
+    path.write_text(TABLE + ".param a_inc=0.919182 k_inc=0.990000\n")
+    shares = characterise.diode_shares(path)
+    assert shares["inc"] == (0.919182, 0.99)
+    assert shares["nearest"] == (0.95, 1.0) and shares["farthest"] == (1.0, 0.98)
+    assert characterise.diode_shares()["inc"][0] == pytest.approx(0.919182)
+
+
+def test_incremental_shares_missing_fail(tmp_path):
+    path = tmp_path / "diodes.sp"
+    path.write_text(TABLE)
+    with pytest.raises(BenchError, match="incremental"):
+        characterise.diode_shares(path)
+
+
+def test_share_naming_a_missing_parameter_fails(tmp_path):
+    path = tmp_path / "diodes.sp"
+    path.write_text(TABLE.replace("{k_m2_01}", "{k_m2_02}") + ".param a_inc=0.9 k_inc=1.0\n")
+    with pytest.raises(BenchError, match="farthest"):
+        characterise.diode_shares(path)
+
+
 def environment(tmp_path, **changes):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(NETLIST)

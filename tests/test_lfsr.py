@@ -11,7 +11,7 @@ from characterise import BenchError  # noqa: E402
 
 PARAMETERS = {"RT": 1e6, "F0": 400e3, "ZETA": 0.8, "VREF": 0.9, "V_RISE": 1.315, "V_FALL": 1.285,
               "T_RISE": 5e-8, "T_FALL": 6e-8}
-DIODES = {"nearest": (0.716, 1.0), "farthest": (1.0, 0.98)}
+DIODES = {"nearest": (0.716, 1.0), "farthest": (1.0, 0.98), "inc": (0.919, 1.0)}
 
 
 def test_result_line_is_read():
@@ -32,8 +32,8 @@ def test_bad_result_fails(log):
 
 
 def test_parameters_follow_the_range():
-    std = lfsr.bench_parameters(PARAMETERS, "std", 0.8, 125.0, DIODES, (0.919, 1.0))
-    fast = lfsr.bench_parameters(dict(PARAMETERS, F0=800e3), "fast", 1.2, -40.0, DIODES, (0.919, 1.0))
+    std = lfsr.bench_parameters(PARAMETERS, "std", 0.8, 125.0, DIODES)
+    fast = lfsr.bench_parameters(dict(PARAMETERS, F0=800e3), "fast", 1.2, -40.0, DIODES)
     assert std["IPK"] == pytest.approx(0.8e-6) and fast["IPK"] == pytest.approx(3.2e-6)
     assert std["RATE"] == pytest.approx(25e3) and fast["RATE"] == pytest.approx(100e3)
     assert std["STEP"] == pytest.approx(0.1 / (2 * math.pi * 400e3))
@@ -41,18 +41,3 @@ def test_parameters_follow_the_range():
     assert (std["LIGHT"], std["TEMP"], fast["LIGHT"], fast["TEMP"]) == (0.8, 125.0, 1.2, -40.0)
     assert (std["A_M1"], std["A_M2"], std["K_M2"], std["A_INC"]) == (0.716, 1.0, 0.98, 0.919)
     assert std["RT"] == 1e6 and std["T_FALL"] == 6e-8
-
-
-def test_incremental_shares_are_read(tmp_path):
-    path = tmp_path / "diodes.sp"
-    path.write_text(".param a_m1_01=0.95 k_m1_01=1.0\n.param a_inc=0.919182 k_inc=0.990000\n")
-    assert lfsr.inc_shares(path) == (0.919182, 0.99)
-
-
-def test_incremental_shares_missing_fail(tmp_path):
-    path = tmp_path / "diodes.sp"
-    path.write_text(".param a_m1_01=0.95 k_m1_01=1.0\n")
-    with pytest.raises(BenchError):
-        lfsr.inc_shares(path)
-    with pytest.raises(BenchError):
-        lfsr.inc_shares(tmp_path / "none.sp")
