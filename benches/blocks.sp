@@ -19,11 +19,11 @@
 * CHANNEL ON SPLIT SUPPLIES
 * The wiring of cells/channel.sp, with the OTA, the feedback with its range inverter, and
 * the comparator each on a supply pin of its own, and the wire loads of the loop benches.
-.subckt splitchannel VDDOTA VDDFB VDDCOMP VDDD VSS IN VREF VTH IB RANGE OUT
+.subckt splitchannel VDDOTA VDDFB VDDCOMP VDDD VSS IN VREF VTH IB RANGE READY OUT
 xnb IB IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 xota VDDOTA VSS VREF IN TIAOUT IB ota
 xfb IN TIAOUT RANGE RANGEB VDDFB VSS tia_fb
-xcomp VDDCOMP VDDD VSS TIAOUT VTH IB OUT comp
+xcomp VDDCOMP VDDD VSS TIAOUT VTH IB READY OUT comp
 xrip RANGEB RANGE VDDFB VDDFB sg13_hv_pmos w=1u l=0.5u ng=1
 xrin RANGEB RANGE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 xwin IN VSS cparasitic c=150f
@@ -37,6 +37,7 @@ xwout OUT VSS cparasitic c=50f
 * the unpowered circuit, so no operating point is solved. The sources then ramp up.
 vbias vdd_bias 0 pwl(0 0 {ramp} {vdd})
 vbuf vdd_buf 0 pwl(0 0 {ramp} {vdd})
+vpgood vdd_pgood 0 pwl(0 0 {ramp} {vdd})
 vota_m1 vdd_ota_m1 0 pwl(0 0 {ramp} {vdd})
 vota_m2 vdd_ota_m2 0 pwl(0 0 {ramp} {vdd})
 vota_inc vdd_ota_inc 0 pwl(0 0 {ramp} {vdd})
@@ -49,6 +50,7 @@ vcomp_inc vdd_comp_inc 0 pwl(0 0 {ramp} {vdd})
 vshift_m1 vddd_m1 0 pwl(0 0 {ramp} {vddd})
 vshift_m2 vddd_m2 0 pwl(0 0 {ramp} {vddd})
 vshift_inc vddd_inc 0 pwl(0 0 {ramp} {vddd})
+vready vddd_ready 0 pwl(0 0 {ramp} {vddd})
 vload vddd_load 0 pwl(0 0 {ramp} {vddd})
 vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
 vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
@@ -71,15 +73,22 @@ xbuf vdd_buf 0 vbg fb vth ib4 refbuf
 vladder vth ladder_top 0
 xladder ladder_top fb vref 0 ladder
 xcref vref 0 cap_cmim w=30u l=30u
-xm1 vdd_ota_m1 vdd_fb_m1 vdd_comp_m1 vddd_m1 0 pd_m1 vref vth ib1 range out_m1 splitchannel
-xm2 vdd_ota_m2 vdd_fb_m2 vdd_comp_m2 vddd_m2 0 pd_m2 vref vth ib2 range out_m2 splitchannel
-xinc vdd_ota_inc vdd_fb_inc vdd_comp_inc vddd_inc 0 pd_inc vref vth ib3 range out_inc splitchannel
+xpgood vdd_pgood 0 vbg vth vref ib4 pgood pgood
+xm1 vdd_ota_m1 vdd_fb_m1 vdd_comp_m1 vddd_m1 0 pd_m1 vref vth ib1 range ready out_m1 splitchannel
+xm2 vdd_ota_m2 vdd_fb_m2 vdd_comp_m2 vddd_m2 0 pd_m2 vref vth ib2 range ready out_m2 splitchannel
+xinc vdd_ota_inc vdd_fb_inc vdd_comp_inc vddd_inc 0 pd_inc vref vth ib3 range ready out_inc splitchannel
 xrpd range ib4 0 0 sg13_hv_nmos w=0.5u l=2u ng=1
 xwvth vth 0 cparasitic c=200f
 xwvref vref 0 cparasitic c=200f
+xwready ready 0 cparasitic c=200f
+xrdp1 readyb pgood vddd_ready vddd_ready sg13_hv_pmos w=2u l=0.4u ng=1
+xrdn1 readyb pgood 0 0 sg13_hv_nmos w=0.5u l=2u ng=1
+xrdp2 ready readyb vddd_ready vddd_ready sg13_hv_pmos w=3u l=0.4u ng=1
+xrdn2 ready readyb 0 0 sg13_hv_nmos w=1.5u l=0.45u ng=1
 xload1 sink1 out_m1 vddd_load 0 sg13g2_inv_1
 xload2 sink2 out_m2 vddd_load 0 sg13g2_inv_1
 xload3 sink3 out_inc vddd_load 0 sg13g2_inv_1
+xload4 sink4 ready vddd_load 0 sg13g2_inv_1
 
 .control
 set num_threads=1
@@ -90,7 +99,7 @@ shell mkdir -p std fast
 save v(darkunit) v(vref) v(vth) v(xm1.tiaout) v(xm2.tiaout) v(xinc.tiaout) v(p) v(pinc)
 save @n.xbias.xo1.nsg13_hv_pmos[ids] @n.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xbias.xo3.nsg13_hv_pmos[ids] @n.xbias.xo4.nsg13_hv_pmos[ids]
-save i(vbias) i(vbuf) i(vladder) i(vload) i(vrange)
+save i(vbias) i(vbuf) i(vpgood) i(vready) i(vladder) i(vload) i(vrange)
 save i(vota_m1) i(vota_m2) i(vota_inc) i(vfb_m1) i(vfb_m2) i(vfb_inc)
 save i(vcomp_m1) i(vcomp_m2) i(vcomp_inc) i(vshift_m1) i(vshift_m2) i(vshift_inc)
 
@@ -119,7 +128,7 @@ foreach fast 0 1
   * Their own printout goes to /dev/null, or signoff would read it as more figures.
   * The buffer also supplies the ladder, whose current is counted on its own.
   let t_start = lights_on + period
-  foreach block bias ota_m1 ota_m2 ota_inc fb_m1 fb_m2 fb_inc comp_m1 comp_m2 comp_inc shift_m1 shift_m2 shift_inc load range
+  foreach block bias pgood ready ota_m1 ota_m2 ota_inc fb_m1 fb_m2 fb_inc comp_m1 comp_m2 comp_inc shift_m1 shift_m2 shift_inc load range
     meas tran mean_{$block} avg i(v$block) from=$&t_start to=$&tstop > /dev/null
     let ua = -1e6*mean_{$block}
     echo "{$block}_{$range}_ua = $&ua"
@@ -134,7 +143,7 @@ foreach fast 0 1
   * TOTAL AND THE STATE CHECK
   * The sum of every source is the idd bench's figure. benches/edges.py checks the
   * intended state and prints its own average of the sum.
-  let isupply = -(i(vbias) + i(vbuf) + i(vota_m1) + i(vota_m2) + i(vota_inc) + i(vfb_m1) + i(vfb_m2) + i(vfb_inc) + i(vcomp_m1) + i(vcomp_m2) + i(vcomp_inc) + i(vshift_m1) + i(vshift_m2) + i(vshift_inc) + i(vload) + i(vrange))
+  let isupply = -(i(vbias) + i(vbuf) + i(vpgood) + i(vready) + i(vota_m1) + i(vota_m2) + i(vota_inc) + i(vfb_m1) + i(vfb_m2) + i(vfb_inc) + i(vcomp_m1) + i(vcomp_m2) + i(vcomp_inc) + i(vshift_m1) + i(vshift_m2) + i(vshift_inc) + i(vload) + i(vrange))
   meas tran whole avg isupply from=$&t_start to=$&tstop > /dev/null
   let total = 1e6*whole
   echo "total_{$range}_ua = $&total"

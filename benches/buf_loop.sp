@@ -23,9 +23,9 @@ xwvref VREF 0 cparasitic c=200f
 xnb1 IB1 IB1 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xnb2 IB2 IB2 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xnb3 IB3 IB3 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xcomp1 VDD VDDD 0 VREF VTH IB1 OUT1 comp
-xcomp2 VDD VDDD 0 VREF VTH IB2 OUT2 comp
-xcomp3 VDD VDDD 0 VREF VTH IB3 OUT3 comp
+xcomp1 VDD VDDD 0 VREF VTH IB1 VDDD OUT1 comp
+xcomp2 VDD VDDD 0 VREF VTH IB2 VDDD OUT2 comp
+xcomp3 VDD VDDD 0 VREF VTH IB3 VDDD OUT3 comp
 xwth1 VTH 0 cparasitic c=100f
 xwth2 VTH 0 cparasitic c=100f
 xwth3 VTH 0 cparasitic c=100f

@@ -35,7 +35,7 @@ xnb3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=2u ng=1
 * CHANNEL UNDER TEST
 * A step of 5 % of the range's peak current on the dark farthest diode gives the
 * small-signal step response from which benches/bandwidth.py takes the transimpedance.
-xdut vdd vddd 0 in vref vth ib range out channel
+xdut vdd vddd 0 in vref vth ib range vddd out channel
 xpd in 0 0 pd a={a_farthest} k={k_farthest}
 istep in 0 pwl(0 0 {t_step} 0 {t_step + 10n} {step})
 xload sink out vddd 0 sg13g2_inv_1

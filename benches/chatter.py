@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import edges  # noqa: E402
-from characterise import BenchError, corner_from_environment, diode_shares, range_of, run_ngspice  # noqa: E402
+from characterise import diode_shares  # noqa: E402
+from command_bench import BenchError, compose, corner_from_environment, range_of, run_ngspice  # noqa: E402
 from edges import WaveformError, need  # noqa: E402
 
 LIBRARIES = [ROOT / "benches" / "lib" / "pd.sp", ROOT / "benches" / "lib" / "diodes.sp"]
@@ -34,23 +34,6 @@ BAND = (10.0, 10e6)         # the .noise sweep of chatter_noise.sp
 # An output transition belongs to a light edge when it falls inside the raised-cosine edge
 # (a quarter period long) or within the comparator's delay after it.
 EDGE_DELAY = 5e-6
-
-
-# DECKS
-
-def compose(template, corner, params):
-    """A run deck from a template: its title line, the corner's header and netlist, the
-    bench libraries and parameters, then its body with project paths made absolute."""
-    lines = Path(template).read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{template}: no title line")
-    deck = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
-    deck += [f".include {library}" for library in LIBRARIES]
-    deck += [f".param {name}={value}" for name, value in params.items()]
-    for line in lines[1:]:
-        found = re.fullmatch(r"\.include\s+((?:cells|benches)/\S+)", line.strip())
-        deck.append(f".include {ROOT / found.group(1)}" if found else line)
-    return "\n".join(deck + [".end"]) + "\n"
 
 
 # NOISE SIZE
@@ -91,14 +74,29 @@ def noise_sources(sigma, step, stop, seeds=SEEDS):
 
 # TRANSITIONS
 
+def ready_rise(columns, vddd):
+    """Start of READY's last rise, from which it stays high to the end of the record."""
+    level = need(columns, "ready", "waveforms")
+    band = edges.OUTPUT_HYSTERESIS * vddd
+    found = edges.crossings(columns["time"], level, vddd / 2 - band, vddd / 2 + band)
+    rises = [at for at, direction in found if direction > 0]
+    if level[-1] < vddd / 2 + band:
+        raise WaveformError("READY is low at the end of the record" if rises else "READY never rises")
+    return rises[-1] if rises else columns["time"][0]
+
+
 def count_transitions(columns, params, channels=edges.CHANNELS):
-    """(extra, missing, per channel) over the record after the lights come on: transitions
-    beyond one per light edge, and light edges without a transition."""
+    """(extra, missing, per channel) over the record after the lights come on and READY is
+    high: transitions beyond one per light edge, and light edges without a transition."""
     vddd, period = need(params, "vddd", "params"), need(params, "period", "params")
-    start = need(params, "t_check", "params")
+    ready = ready_rise(columns, vddd)
+    start = max(need(params, "t_check", "params"), ready)
     extra, missing, report = 0, 0, {}
     for channel in channels:
         expected, actual = edges.channel_edges(columns, channel, vddd)
+        if expected and ready > expected[0][0]:
+            raise WaveformError(f"READY rises at {ready:.4g} s, after the first light edge of {channel} "
+                                f"at {expected[0][0]:.4g} s")
         expected = edges.window(expected, start, columns["time"][-1])
         actual = edges.window(actual, start, columns["time"][-1])
         if not expected:
@@ -127,7 +125,7 @@ def main():
         fast = int(name == "fast")
 
         run_ngspice(folder, "chatter_noise", compose(ROOT / "benches" / "chatter_noise.sp", corner,
-                                                     {"fastrange": fast}))
+                                                     {"fastrange": fast}, LIBRARIES))
         noise = edges.read_waveforms(folder / "chatter_noise.txt", scale="frequency")
         noise_params = edges.read_params(folder / "chatter_noise.params")
         photocurrent = 0.5 * PEAK[name] * diode_shares()["farthest"][1]
@@ -137,11 +135,12 @@ def main():
         (folder / "chatter_pwl.sp").write_text(noise_sources(sigma, NOISE_STEP[name], stop))
 
         params = {"fastrange": fast, "light": LIGHT, "lights_on": LIGHTS_ON, "noise_step": NOISE_STEP[name]}
-        run_ngspice(folder, "chatter", compose(ROOT / "benches" / "chatter.sp", corner, params))
+        run_ngspice(folder, "chatter", compose(ROOT / "benches" / "chatter.sp", corner, params, LIBRARIES))
         run_params = edges.read_params(folder / "chatter.params")
         columns = edges.read_waveforms(folder / "chatter.txt")
         notes = edges.check_state(columns, run_params)
         extra, missing, report = count_transitions(columns, run_params)
+        ready = ready_rise(columns, need(run_params, "vddd", "params"))
     except (BenchError, WaveformError, ValueError, OSError) as error:
         print(f"chatter.py: {error}", file=sys.stderr)
         return 1
@@ -150,6 +149,7 @@ def main():
           f"samples {sigma * 1e9:.3f} nA rms every {NOISE_STEP[name] * 1e6:g} us")
     for note in notes:
         print(note)
+    print(f"READY high from {ready * 1e6:.4g} us")
     for channel, (lights, outputs) in report.items():
         print(f"{channel}: {lights} light edges, {outputs} output transitions")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

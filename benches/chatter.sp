@@ -33,11 +33,11 @@ xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light={light}
 xd3 pd_inc 0 p pd a={a_inc} k={k_inc} ipk={ipk} light={light}
 .include chatter_pwl.sp
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1
-save v(p) v(out_m1) v(out_m2) v(out_inc)
+save v(p) v(out_m1) v(out_m2) v(out_inc) v(ready)
 save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
 save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
 save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
@@ -53,6 +53,7 @@ let light_inc = v(p)
 let out_m1 = v(out_m1)
 let out_m2 = v(out_m2)
 let out_inc = v(out_inc)
+let ready = v(ready)
 let vref = v(xsystem.xdut.vref)
 let vth = v(xsystem.xdut.vth)
 let tia_m1 = v(xsystem.xdut.xm1.tiaout)
@@ -65,7 +66,7 @@ let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
 let dark = v(darkunit)[0]
 set wr_singlescale
 set wr_vecnames
-wrdata chatter.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+wrdata chatter.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc ready vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
 echo "vddd $&vddd" > chatter.params
 echo "period $&period" >> chatter.params
 echo "t_check $&lights_on" >> chatter.params

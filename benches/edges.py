@@ -17,6 +17,7 @@ VREF_NOMINAL, VTH_NOMINAL = 0.9, 1.3
 REFERENCE_WINDOW = 0.02     # share of the nominal value
 TIA_WINDOW = 0.02           # V about VREF plus dark current times Rf
 BIAS_WINDOW = (2.5e-6, 10e-6)
+READY_THRESHOLD = 0.5       # share of VDDD
 
 
 class WaveformError(Exception):
@@ -208,6 +209,20 @@ def check_state(columns, params, channels=CHANNELS, reference_window=REFERENCE_W
     return [f"state at {at:.4g} s as intended"]
 
 
+def check_ready(columns, params, start):
+    """Raise unless READY reads high from start to the end of the record."""
+    time, ready = columns["time"], need(columns, "ready", "waveforms")
+    threshold = READY_THRESHOLD * need(params, "vddd", "params")
+    if start > time[-1]:
+        raise WaveformError(f"READY window from {start:.4g} s lies outside the record")
+    low = [t for t, value in zip(time, ready) if t >= start and value <= threshold]
+    if value_at(time, ready, start) <= threshold:
+        low.insert(0, start)
+    if low:
+        raise WaveformError(f"READY low at {low[0]:.4g} s, inside the window from {start:.4g} s")
+    return f"READY high from {start:.4g} s"
+
+
 # FIGURES
 
 def duty_cycle(columns, params, channel):
@@ -258,7 +273,8 @@ def errors(columns, params):
 
 
 def settle(columns, params, name):
-    """Time from t_ref to the first matched edge after which no edge is missed or extra."""
+    """Time from t_ref to the first matched edge after which no edge is missed or extra, and
+    the earliest such edge over the channels."""
     vddd, period, reference, end = (need(params, key, "params") for key in ("vddd", "period", "t_ref", "t_end"))
     early, late = period / 40, period / 8
     figures, notes = [], []
@@ -273,7 +289,8 @@ def settle(columns, params, name):
             raise WaveformError(f"out_{channel}: no correct edge after the last wrong one at {last_fault:.4g} s")
         figures.append((name, (min(good) - reference) * 1e6))
         notes.append(f"{channel} {len(pairs)} matched, {len(missed)} missed, {len(extra)} extra")
-    return figures, notes
+    first_good = reference + min(value for _, value in figures) * 1e-6
+    return figures, notes, first_good
 
 
 def supply_current(columns, params):
@@ -299,15 +316,22 @@ def main(argv=None):
         notes = check_state(columns, params)
         if args.figure == "duty":
             figures, found = duty(columns, params), []
+            ready_from = need(params, "t_start", "params")
         elif args.figure == "errors":
             figures, found = errors(columns, params)
+            ready_from = need(params, "t_start", "params")
         elif args.figure == "t_ok":
-            figures, found = settle(columns, params, "t_ok_us")
+            # READY holds every output low, so it may rise after the ramp, never after an
+            # output is right
+            figures, found, ready_from = settle(columns, params, "t_ok_us")
         elif args.figure == "idd":
             figures, found = supply_current(columns, params), []
+            ready_from = need(params, "t_start", "params")
         else:
-            figures, found = settle(columns, params, "settle_us")
+            figures, found, _ = settle(columns, params, "settle_us")
+            ready_from = need(params, "t_ref", "params")
         notes += found
+        notes.append(check_ready(columns, params, ready_from))
     except WaveformError as error:
         print(f"edges.py: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@
 .param ipk={0.8u*(1 + 3*fast)}
 .param element={1/rate}
 .param ramp=1u
-.param lights_on=10u
+.param lights_on=30u
 .csparam element={element}
 .csparam lights_on={lights_on}
 .csparam rf={1meg/(1 + 3*fast)}
@@ -33,7 +33,8 @@ bdark darkunit 0 v = dark(1)
 
 * DIODES
 * M2 runs half an element behind M1. INC rises at the centre of each M1 element and
-* falls at the centre of each M2 element.
+* falls at the centre of each M2 element. The patterns start 29 us after the ramp, which
+* leaves room for a READY of 25 us at the slowest corner.
 xpatm1 pm1 codepattern rate={rate} delay={lights_on} code={code}
 xpatm2 pm2 codepattern rate={rate} delay={lights_on + element/2} code={code}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + 0.375*element}
@@ -41,11 +42,11 @@ xd1 pd_m1 0 pm1 pd a={a_nearest} k={k_nearest} ipk={ipk} light=1
 xd2 pd_m2 0 pm2 pd a={a_farthest} k={k_farthest} ipk={ipk} light=1
 xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light=1
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1
-save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth) v(ready)
 save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
 save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
@@ -56,7 +57,7 @@ tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE EDGE CHECK
 * benches/edges.py checks the state before the lights come on, then matches every
-* output edge with a pattern edge.
+* output edge with a pattern edge, with READY high throughout.
 let light_m1 = v(pm1)
 let light_m2 = v(pm2)
 let light_inc = v(pinc)
@@ -72,10 +73,11 @@ let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
 let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
 let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let ready = v(ready)
 let dark = v(darkunit)[0]
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4 ready
 let t_start = lights_on + element/4
 let t_end = tstop - element/4
 echo "vddd $&vddd" > edges.params

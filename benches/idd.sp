@@ -9,13 +9,14 @@
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
 .param ramp=1u
-.param lights_on=10u
+.param lights_on=30u
 .csparam period={period}
 .csparam lights_on={lights_on}
 .csparam rf={1meg/(1 + 3*fast)}
 .csparam a_m1={a_nearest}
 .csparam a_m2={a_farthest}
 .csparam a_inc={a_inc}
+.csparam vddd={vddd}
 
 * SUPPLIES AND PINS
 * Every source starts at zero and the run starts with every node at 0 V (uic), which is
@@ -27,17 +28,19 @@ vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
 bdark darkunit 0 v = dark(1)
 
 * DIODES
+* The lights wait for READY, 29 us after the ramp, so that every output toggles over the
+* average.
 xpattern p clockpattern rate={rate} delay={lights_on}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + period/4}
 xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light=1
 xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light=1
 xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light=1
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1
-save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth) v(ready)
 save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
 save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
@@ -62,12 +65,14 @@ let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
 let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
 let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let ready = v(ready)
 let dark = v(darkunit)[0]
 let t_start = lights_on + period
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt isupply light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
-echo "t_start $&t_start" > edges.params
+wrdata edges.txt isupply light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4 ready
+echo "vddd $&vddd" > edges.params
+echo "t_start $&t_start" >> edges.params
 echo "t_check $&lights_on" >> edges.params
 echo "dark $&dark" >> edges.params
 echo "rf $&rf" >> edges.params

@@ -37,7 +37,7 @@ xnb3 IB3 IB3 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xnb IB IB 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xota VDD 0 VREF IN TIAOUT IB ota
 xfb IN TIAOUT RANGE RANGEB VDD 0 tia_fb
-xcomp VDD VDDD 0 TIAOUT VTH IB OUT comp
+xcomp VDD VDDD 0 TIAOUT VTH IB VDDD OUT comp
 xrip RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xrin RANGEB RANGE 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
 xwin IN 0 cparasitic c=150f
@@ -63,7 +63,7 @@ inoise IN 0 dc 0 ac 1
 vramp RAMP 0 pwl(0 -50m 10u -50m 60u 50m 110u -50m 210u 50m 310u -50m)
 ehyst HYDRIVE RAMP VTH 0 1
 rhyst HYDRIVE HYIN 1k
-xhyst VDD VDDD 0 HYIN VTH IB2 HYOUT comp
+xhyst VDD VDDD 0 HYIN VTH IB2 VDDD HYOUT comp
 xwhyst HYOUT 0 cparasitic c=50f
 xloadhyst LOADHYST HYOUT VDDD 0 sg13g2_inv_1
 

@@ -25,7 +25,7 @@ xd1 pd_m1 0 0 pd a={a_nearest} k={k_nearest}
 xd2 pd_m2 0 0 pd a={a_farthest} k={k_farthest}
 xd3 pd_inc 0 0 pd a={a_inc} k={k_inc}
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1

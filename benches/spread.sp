@@ -9,7 +9,7 @@
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
 .param ramp=1u
-.param lights_on=10u
+.param lights_on=30u
 .csparam period={period}
 .csparam lights_on={lights_on}
 .csparam vddd={vddd}
@@ -29,29 +29,37 @@ vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
 bdark darkunit 0 v = dark(1)
 
 * DIODES
-* M1 sits at the nearest position and M2 at the farthest, on the same pattern.
+* M1 sits at the nearest position and M2 at the farthest, on the same pattern. The lights
+* stay off until 29 us after the ramp, which leaves room for a READY of 25 us at the slowest
+* corner, because every output is held low until READY rises.
 xpattern p clockpattern rate={rate} delay={lights_on}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + period/4}
 xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light={light}
 xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light={light}
 xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light={light}
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1
-save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc) v(darkunit)
+save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc) v(ready) v(darkunit)
 save v(xsystem.xdut.vref) v(xsystem.xdut.vth)
 save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
 save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
-let tstop = lights_on + 3.5*period
-let tmax = period/400
+* The step limit only matters between edges, where the truncation error already keeps the
+* TIA outputs close. Each output edge sets its own picosecond steps. The record ends once
+* INC, a quarter period behind, has risen a second time: its light crosses half height
+* 1.375 periods after lights_on, and the output follows within 0.2 periods at every corner.
+let tstop = lights_on + 1.6*period
+let tmax = period/100
 tran $&tmax $&tstop 0 $&tmax uic
 
 * WAVEFORMS FOR THE STATE CHECK AND THE DUTY MEASUREMENT
-* The first lit period settles, and benches/edges.py measures the next two from rising
-* edge to rising edge, once the state before the lights came on has passed its check.
+* benches/edges.py checks the state as the lights come on, then measures the first lit
+* period from rising edge to rising edge, with READY high throughout. The dark wait for
+* READY settles the TIAs and references, so no lit period is spent on settling, and the
+* pattern has no noise, so a second period would give the same duty cycle.
 let light_m1 = v(p)*light
 let light_m2 = v(p)*light
 let light_inc = v(pinc)*light
@@ -67,15 +75,16 @@ let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
 let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
 let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let ready = v(ready)
 let dark = v(darkunit)[0]
-let t_start = lights_on + period
+let t_start = lights_on
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4 ready
 echo "vddd $&vddd" > edges.params
 echo "period $&period" >> edges.params
 echo "t_start $&t_start" >> edges.params
-echo "periods 2" >> edges.params
+echo "periods 1" >> edges.params
 echo "t_check $&lights_on" >> edges.params
 echo "dark $&dark" >> edges.params
 echo "rf $&rf" >> edges.params

@@ -32,12 +32,12 @@ xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light=1
 xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light=1
 xd3 pd_inc 0 pinc pd a={a_inc} k={k_inc} ipk={ipk} light=1
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
-save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth)
+save v(darkunit) v(xsystem.xdut.vref) v(xsystem.xdut.vth) v(ready)
 save v(xsystem.xdut.xm1.tiaout) v(xsystem.xdut.xm2.tiaout) v(xsystem.xdut.xinc.tiaout)
 save @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
@@ -62,10 +62,11 @@ let ib1 = @n.xsystem.xdut.xbias.xo1.nsg13_hv_pmos[ids]
 let ib2 = @n.xsystem.xdut.xbias.xo2.nsg13_hv_pmos[ids]
 let ib3 = @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids]
 let ib4 = @n.xsystem.xdut.xbias.xo4.nsg13_hv_pmos[ids]
+let ready = v(ready)
 let dark = v(darkunit)[0]
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
+wrdata edges.txt light_m1 out_m1 light_m2 out_m2 light_inc out_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4 ready
 let t_end = tstop - period/4
 echo "vddd $&vddd" > edges.params
 echo "period $&period" >> edges.params

@@ -32,7 +32,7 @@ xd2 pd_m2 0 0 pd a={a_nearest} k={k_nearest}
 xd3 pd_inc 0 0 pd a={a_farthest} k={k_farthest}
 istep pd_m1 0 pwl(0 0 {t_step} 0 {t_step + 10n} {step})
 
-xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc harness
+xsystem vdd vddd bgsrc rangesrc pd_m1 pd_m2 pd_inc out_m1 out_m2 out_inc ready harness
 
 .control
 set num_threads=1

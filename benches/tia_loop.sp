@@ -33,7 +33,7 @@ xnb IB IB 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xota VDD 0 VREF IN OTAOUT IB ota
 xprobe OTAOUT TIAOUT loopprobe
 xfb IN TIAOUT RANGE RANGEB VDD 0 tia_fb
-xcomp VDD VDDD 0 TIAOUT VTH IB OUT comp
+xcomp VDD VDDD 0 TIAOUT VTH IB VDDD OUT comp
 xrip RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xrin RANGEB RANGE 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
 xwin IN 0 cparasitic c=150f

@@ -2,7 +2,7 @@
 .include tia_fb.sp
 .include comp.sp
 
-.subckt channel VDD VDDD VSS IN VREF VTH IB RANGE OUT
+.subckt channel VDD VDDD VSS IN VREF VTH IB RANGE READY OUT
 
 * BIAS DIODE
 * The channel's 5 uA from the bias block lands here, and its gate biases both the OTA
@@ -14,8 +14,8 @@ xota VDD VSS VREF IN TIAOUT IB ota
 xfb IN TIAOUT RANGE RANGEB VDD VSS tia_fb
 
 * COMPARATOR
-* The TIA output rises with light, so OUT is high while the diode is lit.
-xcomp VDD VDDD VSS TIAOUT VTH IB OUT comp
+* The TIA output rises with light, so OUT is high while the diode is lit and READY is high.
+xcomp VDD VDDD VSS TIAOUT VTH IB READY OUT comp
 
 * RANGE INVERTER
 xrip RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1

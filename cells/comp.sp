@@ -1,4 +1,4 @@
-.subckt comp VDD VDDD VSS INP INN NB OUT
+.subckt comp VDD VDDD VSS INP INN NB READY OUT
 
 * TAIL
 xtail TAIL NB VSS VSS sg13_hv_nmos w=8u l=2u ng=2 $ two NB units, 10 uA
@@ -31,8 +31,17 @@ xmiro SECOND MIRROR VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ matches xmird
 xinvp DRIVE SECOND VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum, light load on SECOND
 xinvn DRIVE SECOND VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
 
-* INVERTER ON VDDD
-* DRIVE swings to VDD, which holds xoutp off with its gate above its own source.
-xoutp OUT DRIVE VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 $ wide, Vsg is only 1.08 V at ss_cold
-xoutn OUT DRIVE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ gate driven to full VDD
+* SECOND INVERTER ON VDD
+xlitp LIT DRIVE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum
+xlitn LIT DRIVE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+
+* GATED OUTPUT ON VDDD
+* OUT = LIT and READY. With VDD absent LIT and READY both sit near 0 V, so the PMOS pull
+* NOUT to VDDD and OUT stays low, whatever the comparator did.
+xnandpa NOUT LIT VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 $ wide, Vsg is only 1.08 V at ss_cold
+xnandpb NOUT READY VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 $ matches xnandpa
+xnandna NOUT LIT STACK VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ two in series, gate at full VDD
+xnandnb STACK READY VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ at VSS, where READY's VDDD swing drives it best
+xoutp OUT NOUT VDDD VDDD sg13_hv_pmos w=3u l=0.4u ng=1 $ Vsg is only 1.08 V at ss_cold
+xoutn OUT NOUT VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 $ gate swings to VDDD only
 .ends comp

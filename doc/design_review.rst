@@ -193,6 +193,80 @@ Each case below was measured on the circuit or on the project's own measurement 
        1.5 uA) at every corner; supply_current in the fast range fell from 265.5 to
        261.8 uA at tt.
 
+Review of the built IP
+----------------------
+
+The built IP was reviewed once every row of the specification was met. The cases below are
+the review's own measurements on the extracted channel and the project's code; the fixes
+for the logic, the channel drawing and the shared blocks follow as their own lines when
+they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Outputs read "lit" with VDD absent: with VDDD up 20 us before VDD every output sat
+       at 1.2 V from 5 to 40.5 us whatever the light, and during a VDD dip to 0.5 V every
+       output was high for 20 us, because the VDDD inverter's PMOS was on while its
+       VDD-domain gate sat at 0 V.
+     - serious
+     - cells/pgood.sp (VDD domain) gives PGOOD when VDD is above 2.448 to 2.450 V (falling
+       2.298 to 2.299 V), the bias current arrives and VREF and VTH lie within 5 % of their
+       targets (window edges 4.94 to 5.11 %), and then waits 15 to 23 us on a 2.4 pF timer.
+       READY is a new VDDD pin, two VDDD inverters from PGOOD. Each channel's VDDD output
+       is the AND of its comparator and READY's own node (a NAND and an inverter on
+       VDDD), so OUT is low whenever READY is low or VDD is absent: with VDD at 0 V both
+       NAND inputs sit near 0 V, its PMOS pull NOUT to VDDD and the output NMOS holds OUT
+       low. The gate's devices are in the channel drawing.
+     - Bench supply_order, five sequences at every corner: rows power_up_outputs_vddd_first
+       and power_up_outputs (0 us of false light everywhere) and power_up_ready (READY 0
+       to 22.0 us after the last supply or the dip's end, against 50 us); bench pgood,
+       rows pgood_vdd_on, pgood_vdd_off, pgood_hysteresis and pgood_window; the planted
+       fault m1_gate_on_vddd (one channel's gate input on VDDD instead of READY), which
+       power_up_outputs_vddd_first must catch.
+   * - Q1
+     - PGOOD alone still let "lit" through: at tt in the standard range after a 1 us ramp
+       the references are within 5 % from 1.0 us, yet every TIA output sat at 3.28 V and
+       the outputs read lit with dark diodes until 3.8 to 4.75 us.
+     - serious
+     - READY also waits for the channels: the PGOOD timer starts only once every check
+       passes and runs 15 us at ss_cold to 23 us at ss_hot, against TIAs that left the
+       rail 3.8 to 4.75 us after the ramp at tt. Each output gate takes READY's own node.
+       The top benches that count edges (spread, function, idd, startup, chatter) start
+       counting once READY is high, and benches/edges.py refuses a record in which READY
+       is low inside the counted window.
+     - supply_order allows 20 ns of skew at READY's edges and counts any output high
+       while READY is low; the startup row (at most 50 us) runs from the ramp to the
+       first correct edges, which now come after READY.
+   * - H2
+     - A slow pattern with noise (1 kHz, standard range, 2 nA rms seeded noise) gave one
+       transition per edge at tt, but stopped with "timestep too small" at a comparator
+       decision at ss_cold.
+     - serious
+     - The chatter bench runs the lowest pattern rates (1 kHz standard, 4 kHz fast) at
+       every corner with seeded noise sized from the channel's own ``.noise`` output
+       noise, on the extracted channel with the gated output. The stop did not recur
+       (doc/failures.rst).
+     - Row chatter (extra transitions at most 0) at every corner in both ranges: 0 in all
+       eight runs.
+   * - Q3
+     - The power-up bench and its fault did not fit the CI budget: five sequences with
+       1.5 ms of top transient per corner, about 800 CPU s for four corners and the same
+       again for the fault's rerun.
+     - serious
+     - One run per sequence (a swept parameter), dark diodes and a 5 us step limit during
+       the 1 ms ramp, and the fault caught by a row on the short VDDD-first sequence
+       alone (about 140 us). The spread bench measures one lit period instead of two,
+       and the top configuration takes ``vntol=1e-4``, which removed a Newton stall at
+       ff_hot (doc/failures.rst).
+     - The CI budget table in the README.
+
 Plan numbers that changed
 -------------------------
 

@@ -125,6 +125,72 @@ Channel layout
 * **A procedure hid a Magic command.** The channel script's own ``port`` procedure
   replaced Magic's ``port make``, and the script stopped. Fix: the procedure is called
   ``terminal``.
+* **NB shorted to VSS in the redrawn OTA.** The NB via stair crossed the Metal2 source leg
+  of xmbn2, and LVS reported VSS and IB shorted. Fix: the stair sits between the drain and
+  source legs and NB leaves on Metal3.
+* **A ring gap cut VBNC.** Clearing contacts for a gap in a guard ring also erased the
+  Metal1 wire that crossed it. Fix: ``ring_gap`` redraws the crossing wire.
+* **The kit's guard-ring generator failed TGO.f.** ``sg13g2::hvsubconn_guard_draw`` with
+  its 0.16 um contacts left thick-oxide shapes 0.85 um wide against a 0.86 um minimum.
+  Fix: rings are built from 0.3 um ``hvsubconn_draw`` strips (layout/ring.tcl).
+* **Dummy tie sheets left notches.** Metal1 sheets that tie the dummies stopped 0.015 um
+  short of the contact Metal1 (M1.b). Fix: the sheets overlap it.
+* **Same-net via pads 0.13 um apart** on one track failed M2.b. Fix: Metal2 fill between
+  them.
+
+Power-up detector
+-----------------
+
+* **Comparator outputs fed the logic directly.** A detector comparator's pair output falls
+  only to its tail voltage, about 0.5 V, so the NAND of all checks stayed partly on and a
+  low VDD was flagged 15 us late. Fix: a second stage inside each comparator (xip, xin in
+  ``pgcompare``).
+* **Six PMOS in series stalled ngspice.** A six-input NOR with a series PMOS stack took
+  about 40 Newton iterations a step, and one run went from 6 s to over 10 minutes. Fix: a
+  pull-up from a copy of the timer current against six parallel NMOS.
+* **Hysteresis through pass switches at the 1.2 V taps.** The NMOS switch turned off by
+  body effect as the comparator began to switch, so the comparator hung half switched
+  for 8 us and the rising threshold read 2.47 to 2.52 V. Fix: one NMOS at VSS that shorts
+  the divider's bottom unit with full gate drive; the pgood bench now reads 2.448 to
+  2.450 V rising and 2.298 to 2.299 V falling over the four corners.
+* **Outputs float below about 0.63 V of VDDD.** At ss_cold no hv device on VDDD conducts
+  until VDDD reaches about 0.63 V, and OUT and READY float at about 0.6 VDDD. Measured
+  against the instantaneous VDDD this read as up to 0.72 us of false light; the
+  supply_order bench reads every output against half of VDDD's final level, as the other
+  edge measures do, where the floating level stays below it. Logic on such a low VDDD is
+  outside the IP's operating range, and the datasheet says so.
+* **The pgood bench timed a glitch.** PGOOD and the internal OK node rise to about 0.23 V
+  for a moment while VDD passes 0.5 V, so a measure at half of VDD fired at the VDD step
+  and the delay read near zero. Fix: the bench times OK and PGOOD at a fixed 1.2 V.
+* **Sixteen Newton iterations a step at ff_hot.** The supply_order runs took 12 to over 22
+  minutes of CPU each at ff_hot against about 100 s at tt. The internal noise node of the
+  PSP model in one comparator transistor rang by about 1 uV from step to step, above the
+  default 1 uV voltage tolerance, so Newton ran to its limit and the step was cut. It
+  came only with the extracted channel, only at ff and 125 C, and came and went with any
+  small change to the netlist. Fix: ``vntol=1e-4`` in the top configuration's options,
+  the same as reltol at 1 V. Case 1 at ff_hot went from about 750 to 150 CPU seconds; the
+  duty cycles of a tt spread run moved by under 1e-4 points.
+* **The READY wait doubled the spread bench's start.** With every output held low until
+  READY, the lights come on at 30 us instead of 10 us. The unpowered start (about 1100
+  steps in the first 6 us: the detector's window comparators crossing during the 1 us
+  ramp, then each TIA leaving the rail) costs about 19 s of a run, and ``trtol=7`` still
+  stops with "timestep too small" at the first comparator edge. Fix: the bench measures
+  the first lit period only (the pattern carries no noise) and ends 1.6 periods after the
+  lights come on, about 30 s a run at tt in either range.
+
+Slow edges
+----------
+
+* **Slow edges with noise stopped at ss_cold.** A review run at 1 kHz in the standard
+  range with 2 nA rms of seeded noise stopped with "timestep too small" at a comparator
+  decision at ss_cold. The chatter bench did not reproduce it. It ran the extracted channel
+  of the previous layout at ss_cold three ways: linearly interpolated noise sized from
+  .noise at a 0.5 us step, 2 nA rms at a 0.1 us step, and 2 nA rms as 1 ps jumps at a
+  0.5 us step. Each run had 0 extra transitions and no step failure, and so did the
+  redrawn channel with the gated output at all four corners in both ranges. The bench
+  keeps the interpolated PWL, which holds dI/dt finite between samples, and the same max
+  step as the noise step. The cause of the review's stop is not known, so this note stays
+  open.
 
 Channel model
 -------------

@@ -6,6 +6,7 @@ delete
 
 # PLACEMENT AND WIRING HELPERS
 source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 # ROWS
 # Rows, bottom up: input pair and tail, cascodes and the NMOS of the later stages, all PMOS.
@@ -36,7 +37,7 @@ place xvcn nmos 1.0 2.0 1 24.5 $yn2 down
 place xmird nmos 2.0 1.0 1 28.0 $yn2 down
 place xmiro nmos 2.0 1.0 1 30.0 $yn2 down
 place xinvn nmos 0.5 0.45 1 32.5 $yn2 down
-place xoutn nmos 1.0 0.45 1 35.0 $yn2 down
+place xlitn nmos 0.5 0.45 1 35.0 $yn2 down
 
 # PMOS
 place xvcp pmos 1.0 2.0 1 2.5 $yp down
@@ -47,7 +48,7 @@ place xcrossn pmos 2.55 1.5 1 16.7 $yp down
 place xupp pmos 1.0 1.5 1 19.3 $yp down
 place xupn pmos 1.0 1.5 1 21.9 $yp down
 place xinvp pmos 1.0 0.4 1 26.0 $yp down
-place xoutp pmos 3.0 0.4 1 30.8 $yp down
+place xlitp pmos 1.0 0.4 1 30.8 $yp down
 
 # RAILS AND TIES
 box 0.2 0.3 37.8 0.9
@@ -56,16 +57,11 @@ subtie 0.4 0.45 37.6 0.75
 subtie 1.15 3.5 1.45 8.5
 subtie 36.25 3.5 36.55 8.5
 subtie 36.25 13.8 36.55 17.0
-box 0.3 28.0 27.7 28.6
+box 0.3 28.0 33.4 28.6
 paint metal1
 welltie 1.0 28.2 27.0 28.4
-box 29.6 28.0 33.4 28.6
-paint metal1
 welltie 30.3 28.2 32.7 28.4
-box 0.3 22.3 27.7 29.1
-paint nwell
-# Keep the VDDD well 1.9 um from the VDD well, above the 1.8 um of NW.b1
-box 29.6 22.1 33.4 29.1
+box 0.3 22.1 33.4 29.1
 paint nwell
 
 # CHANNEL BELOW THE PAIR
@@ -128,7 +124,7 @@ term xmiro G $casp
 track $casp 26.6 30.0
 term xinvn G $casn
 track $casn 31.35 32.5
-term xoutn G 11.9
+term xlitn G 11.9
 track 11.9 33.75 35.0
 
 # CHANNEL BELOW THE PMOS
@@ -161,8 +157,8 @@ term xmiro D $level2
 term xmiro S $level0
 term xinvn D $level3
 term xinvn S $level0
-term xoutn D $level4
-term xoutn S $level0
+term xlitn D $level4
+term xlitn S $level0
 term xvcp G $level0
 term xdiop G $level1
 term xdion G $level2
@@ -173,7 +169,7 @@ term xcrossn G $level1
 term xupp G $level1
 term xupn G $level2
 term xinvp G $level2
-term xoutp G $level3
+term xlitp G $level3
 drop 4.7 26.5 $level0
 drop 11.4 26.5 $level1
 drop 12.2 27.3 $level2
@@ -202,8 +198,8 @@ term xcrossn D $upper2
 term xupp D $upper1
 term xupn D $upper2
 term xinvp D $upper1
-term xoutp D $upper1
-foreach name {xvcp xdiop xdion xcrossp xcrossn xupp xupn xinvp xoutp} {
+term xlitp D $upper1
+foreach name {xvcp xdiop xdion xcrossp xcrossn xupp xupn xinvp xlitp} {
     term $name S $vdd
 }
 via 4.7 $upper1
@@ -221,18 +217,93 @@ track $upper2 20.96 24.6
 track $upper1 25.61 27.3
 track $upper1 30.41 32.2
 
+# GATED OUTPUT ON VDDD
+# NAND of LIT and READY, then the output inverter, in a substrate ring of their own with
+# their own VSS track, which the channel takes to its VSS rail apart from the rest.
+set ynd 7.0
+set ypd 16.0
+place xnandnb nmos 2.0 0.45 1 41.8 $ynd up
+place xnandna nmos 2.0 0.45 1 44.2 $ynd up
+place xoutn nmos 1.5 0.45 1 46.6 $ynd up
+place xnandpb pmos 3.0 0.4 1 41.8 $ypd down
+place xnandpa pmos 3.0 0.4 1 44.2 $ypd down
+place xoutp pmos 3.0 0.4 1 46.6 $ypd down
+
+set quiet 3.2
+set stack 4.0
+set low 4.8
+set lit 9.6
+set ready 10.4
+set gate 11.2
+set high 19.0
+set vddd 19.8
+set top 20.6
+set column 45.4
+set output 48.0
+term xnandnb D $quiet
+term xnandnb S $stack
+term xnandna D $stack
+term xnandna S $low
+term xoutn D $quiet
+term xoutn S $low
+term xnandpb D $vddd
+term xnandpb S $high
+term xnandpa D $high
+term xnandpa S $vddd
+term xoutp D $vddd
+term xoutp S $top
+foreach name {xnandnb xnandpb} {term $name G $ready}
+foreach name {xnandna xnandpa} {term $name G $lit}
+foreach name {xoutn xoutp} {term $name G $gate}
+track $quiet 40.5 46.185
+track $stack 42.215 43.785
+track $low 44.615 $column
+track $low 47.015 $output
+track $gate $column 46.6
+track $high 42.19 $column
+track $vddd 41.41 46.21
+track $top 46.99 $output
+vwire $column $low $high
+foreach y [list $low $gate $high] {via $column $y}
+vwire $output $low $top
+via $output $low
+via $output $top
+
+# LIT from the VDD stage on Metal2, over the ring
+box 37.5 [expr {$level4 - 0.2}] 40.35 [expr {$level4 + 0.2}]
+paint metal2
+vwire 40.2 $lit $level4
+via 40.2 $lit
+track $lit 40.2 44.2
+track $ready 40.9 41.8
+
+# VDDD well, its tie and the ring
+box 40.4 13.7 48.0 22.2
+paint nwell
+welltie 41.4 21.32 46.2 21.48
+box 41.3 $vddd 41.5 21.55
+paint metal1
+ring 39.5 1.2 48.9 23.4
+box 40.5 1.2 40.9 $quiet
+paint metal1
+
 # PORTS
 pin comp VDD 1 14.0 $vdd
-pin comp VDDD 2 31.19 $vdd
+pin comp VDDD 2 43.5 $vddd
 pin comp VSS 3 18.3 $rail
 pin comp INP 4 0.3 $inp
 pin comp INN 5 0.3 $inn
 pin comp NB 6 37.3 $rail
-pin comp OUT 7 37.7 $level4
+pin comp READY 7 40.9 $ready
+pin comp OUT 8 $output $top
 via 14.0 $vdd
 via 18.3 $rail
 via 0.3 $inp
 via 0.3 $inn
 via 37.7 $level4
-set bbox(comp) {0.0 0.0 38.0 29.4}
+via 43.5 $vddd
+via 40.9 $ready
+set pins(comp,VSSO) {46.0 23.4}
+via 46.0 23.4
+set bbox(comp) {0.0 0.0 49.1 29.4}
 save comp

@@ -6,6 +6,7 @@ select area
 delete
 
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 # Via1 is a 0.3 um square with both metals 0.05 um beyond
 proc via {x y} {
@@ -67,19 +68,20 @@ set bc1 9.5
 set bc2 10.3
 set bc3 11.1
 set bc4 11.9
-set rowC 15.9
-set cd1 19.7
-set cd2 20.5
-set rowD 25.5
-set de1 28.0
-set de2 28.8
-set de3 29.6
-set de4 30.4
-set rowE 32.85
-set ef1 35.65
-set rowF 38.45
-set vdd 40.9
-set outline 44.5
+set rowC 17.4
+set cd1 21.2
+set cd2 22.0
+set rowD 27.0
+set de1 29.5
+set de2 30.3
+set de3 31.1
+set de4 31.9
+set rowE 34.35
+set ef1 37.15
+set ef2 37.95
+set rowF 40.85
+set vdd 43.3
+set outline 46.9
 
 # right channel, one Metal2 line a net
 set chX 16.6
@@ -91,29 +93,44 @@ set chVDD 20.6
 set exit 21.6
 
 # ROW A: NB sinks and bias units
-eval place xmbn1 $nmos -13.25 $rowA w 4.0 l 2.0 nf 1 $bottom
-eval place xm3 $nmos -5.6 $rowA w 4.0 l 2.0 nf 4 $bottom
-eval place xm4 $nmos 5.6 $rowA w 4.0 l 2.0 nf 4 $bottom
-eval place xmbn2 $nmos 13.25 $rowA w 4.0 l 2.0 nf 1 $bottom
-foreach {x nf} {-13.25 1 -5.6 4 5.6 4 13.25 1} {
+# Dummy, xmbn1, sinks ABBA in two-finger units, xmbn2, dummy. F1 and VBPC share track ab1,
+# F2 and NRN share ab3, each pair in two segments.
+set unitsA {-15.36 D 1 -12.33 xmbn1 1 -8.11 xm3_0 2 -2.7 xm4_0 2 2.7 xm4_1 2 8.11 xm3_1 2 12.33 xmbn2 1 15.36 D 1}
+foreach {x name nf} $unitsA {
+    if {$name eq "D"} {set name "xmdn_[expr {$x < 0 ? 0 : 1}]"}
+    eval place $name $nmos $x $rowA w 4.0 l 2.0 nf $nf $bottom
+}
+foreach {x nf} {-12.33 1 12.33 1} {
     legs $x $nf 2.0 $rowA $vss 1
 }
-legs -13.25 1 2.0 $rowA $ab2 0
-legs -5.6 4 2.0 $rowA $ab1 0
-legs 5.6 4 2.0 $rowA $ab1 0
-legs 13.25 1 2.0 $rowA $ab1 0
-rect metal1 -15.8 [expr {$rowA - 2.345}] 14.2 [expr {$rowA - 2.045}]
-track $ab1 -10.56 -0.64
-track $ab1 0.64 10.56
-track $ab1 11.86 [expr {$chVBPC + 0.2}]
-track $ab2 -14.64 [expr {$chVBP + 0.2}]
+foreach x {-8.11 -2.7 2.7 8.11} {
+    legs $x 2 2.0 $rowA $vss 0
+}
+legs -8.11 2 2.0 $rowA $ab1 1
+legs 8.11 2 2.0 $rowA $ab1 1
+legs -2.7 2 2.0 $rowA $ab3 1
+legs 2.7 2 2.0 $rowA $ab3 1
+legs -12.33 1 2.0 $rowA $ab2 0
+legs 12.33 1 2.0 $rowA $ab1 0
+
+# dummies: gate, drain and source on VSS
+foreach x {-15.36 15.36} {
+    legs $x 1 2.0 $rowA $vss 0
+    legs $x 1 2.0 $rowA $vss 1
+    rect metal1 [expr {$x - 1.27}] [expr {$rowA - 2.345}] [expr {$x + 1.27}] [expr {$rowA - 1.6}]
+}
+rect metal1 -13.43 [expr {$rowA - 2.345}] 13.43 [expr {$rowA - 2.045}]
+track $ab1 -9.33 8.31
+track $ab1 10.94 [expr {$chVBPC + 0.2}]
+track $ab2 -13.72 [expr {$chVBP + 0.2}]
+track $ab3 -2.9 8.23
 
 # ROW B: NMOS cascodes
 eval place xm5 $nmos -5.6 $rowB w 4.0 l 1.0 nf 2 $top
 eval place xm6 $nmos 5.6 $rowB w 4.0 l 1.0 nf 2 $top
 eval place xmbnc $nmos 13.25 $rowB w 4.0 l 1.0 nf 1 $top
 legs -5.6 2 1.0 $rowB $ab1 1
-legs 5.6 2 1.0 $rowB $ab1 1
+legs 5.6 2 1.0 $rowB $ab3 1
 legs 13.25 1 1.0 $rowB $ab3 1
 legs -5.6 2 1.0 $rowB $bc2 0
 legs 5.6 2 1.0 $rowB $bc1 0
@@ -152,11 +169,11 @@ rect metal1 -16.2 [expr {$rowC - 3.535}] 7.77 [expr {$rowC - 3.235}]
 track $bc4 -11.09 11.09
 track $bc3 -8.23 8.23
 line -9.13 $ab1 $bc4
-line 8.03 $ab1 $bc3
+line 8.03 $ab3 $bc3
 track $cd1 -15.4 15.4
 ntap -15.3 -14.5 $cd1
 ntap 14.5 15.3 $cd1
-rect nwell -16.2 12.1 16.2 20.65
+rect nwell -16.2 13.6 16.2 22.15
 
 # INP leaves the gate bar between the dummy and the first unit
 rect metal2 -11.54 [expr {$rowC + 3.195}] -11.34 $cd2
@@ -189,7 +206,7 @@ legs -5.6 4 0.5 $rowE $de3 0
 legs 5.6 4 0.5 $rowE $de2 0
 legs 13.25 1 0.5 $rowE $de4 1
 legs -5.6 4 0.5 $rowE $ef1 1
-legs 5.6 4 0.5 $rowE $ef1 1
+legs 5.6 4 0.5 $rowE $ef2 1
 set gateE [expr {$rowE + 2.235}]
 legs 13.25 1 0.5 $rowE $gateE 0
 rect metal1 -7.1 [expr {$rowE + 2.045}] [expr {$chVBPC + 0.2}] [expr {$rowE + 2.345}]
@@ -198,15 +215,27 @@ track $de3 -7.56 [expr {$chX + 0.2}]
 track $de4 13.49 [expr {$exit + 0.2}]
 
 # ROW F: PMOS mirror
-eval place xm7 $pmos -5.6 $rowF w 4.0 l 1.0 nf 4 $bottom
-eval place xm8 $pmos 5.6 $rowF w 4.0 l 1.0 nf 4 $bottom
-legs -5.6 4 1.0 $rowF $ef1 0
-legs 5.6 4 1.0 $rowF $ef1 0
-legs -5.6 4 1.0 $rowF $vdd 1
-legs 5.6 4 1.0 $rowF $vdd 1
-rect metal1 -8.1 [expr {$rowF - 2.345}] [expr {$chX + 0.2}] [expr {$rowF - 2.045}]
-track $ef1 -8.56 -2.64
-track $ef1 2.64 8.56
+# Two-finger units ABBA between dummies, P1 on ef1 and P2 on ef2. The gate bar stops short
+# of the right dummy and X reaches the channel on Metal2.
+set unitsF {-8.75 xmdp_0 -5.25 xm7_0 -1.75 xm8_0 1.75 xm8_1 5.25 xm7_1 8.75 xmdp_1}
+foreach {x name} $unitsF {
+    eval place $name $pmos $x $rowF w 4.0 l 1.0 nf 2 $bottom
+    legs $x 2 1.0 $rowF $vdd 0
+}
+legs -5.25 2 1.0 $rowF $ef1 1
+legs 5.25 2 1.0 $rowF $ef1 1
+legs -1.75 2 1.0 $rowF $ef2 1
+legs 1.75 2 1.0 $rowF $ef2 1
+foreach x {-8.75 8.75} {
+    legs $x 2 1.0 $rowF $vdd 1
+    rect metal1 [expr {$x - 1.45}] [expr {$rowF - 2.345}] [expr {$x + 1.45}] [expr {$rowF - 1.7}]
+}
+rect metal1 -6.1 [expr {$rowF - 2.345}] 6.1 [expr {$rowF - 2.045}]
+via 5.9 [expr {$rowF - 2.195}]
+rect metal2 5.9 [expr {$rowF - 2.395}] [expr {$chX + 0.2}] [expr {$rowF - 2.095}]
+track $ef1 -6.68 5.45
+rect metal2 -5.45 [expr {$ef1 - 0.2}] -4.52 [expr {$ef1 + 0.2}]
+track $ef2 -1.95 6.68
 
 # VDD well with its ties
 track $de1 -15.4 [expr {$chVDD + 0.2}]
@@ -215,7 +244,7 @@ foreach y [list $de1 $vdd] {
     ntap -15.3 -14.5 $y
     ntap 14.5 15.3 $y
 }
-rect nwell -16.2 22.9 16.2 41.9
+rect nwell -16.2 24.4 16.2 44.1
 
 # CHANNEL
 line $chX $bc2 [expr {$rowF - 2.195}]
@@ -228,13 +257,18 @@ via $chOUT $bc1
 via $chOUT $de2
 line $chVDD $de1 $vdd
 
+# PAIR RING
+# The right side stops its contacts where VBNC leaves on Metal1.
+ring -17.5 12.75 17.05 23.0
+ring_gap 16.83 [expr {$cd2 - 0.45}] 17.27 [expr {$cd2 + 0.45}] [expr {$cd2 - 0.2}] [expr {$cd2 + 0.2}]
+
 # SUBSTRATE TIES
 box values -17.65 [expr {$vss - 0.15}] 30.4 [expr {$vss + 0.15}]
 sg13g2::hvsubconn_draw
 track $vss -17.7 30.45
-box values -17.65 [expr {$vss - 0.15}] -17.35 42.0
+box values -17.65 [expr {$vss - 0.15}] -17.35 44.1
 sg13g2::hvsubconn_draw
-box values 23.85 [expr {$vss - 0.15}] 24.15 42.0
+box values 23.85 [expr {$vss - 0.15}] 24.15 44.1
 sg13g2::hvsubconn_draw
 
 # BIAS RESISTORS
@@ -261,33 +295,38 @@ via $exit $nrn_pad
 via $exit $nrp_pad
 rect metal2 29.8 [expr {$vss - 0.2}] 30.2 [expr {$nrn_pad + 0.2}]
 via 30.0 $vss
-rect metal2 [expr {$chVDD - 0.2}] 31.8 36.2 32.2
-rect metal2 35.8 [expr {$nrp_pad - 0.2}] 36.2 32.2
+rect metal2 [expr {$chVDD - 0.2}] 33.3 36.2 33.7
+rect metal2 35.8 [expr {$nrp_pad - 0.2}] 36.2 33.7
 
 # PORTS
+# NB leaves the sink gate bar on Metal3, over the source legs of xmbn2 and the dummy.
 via -16.0 [expr {$rowC - 3.385}]
 rect metal2 -18.5 [expr {$rowC - 3.585}] -15.8 [expr {$rowC - 3.185}]
 via -16.0 $cd2
 rect metal2 -18.5 [expr {$cd2 - 0.2}] -15.8 [expr {$cd2 + 0.2}]
-via -15.6 [expr {$rowA - 2.195}]
-rect metal2 -15.8 -3.5 -15.4 [expr {$rowA - 2.195}]
-via 0.0 $vss
-via 0.0 $vdd
-rect metal2 -0.2 $vdd 0.2 44.8
+set gateA [expr {$rowA - 2.195}]
+via 12.0 $gateA
+rect metal2 11.8 [expr {$gateA - 0.2}] 13.0 [expr {$gateA + 0.2}]
+rect via2 12.65 [expr {$gateA - 0.15}] 12.95 [expr {$gateA + 0.15}]
+rect metal3 12.6 [expr {$gateA - 0.2}] 23.0 [expr {$gateA + 0.2}]
+rect metal2 -0.2 $vdd 0.2 [expr {$outline + 0.3}]
 rect metal2 $chOUT [expr {$outline - 0.2}] 37.0 [expr {$outline + 0.2}]
-pin VDD 1 0.0 44.5
+pin VDD 1 0.0 $outline
 pin VSS 2 0.0 $vss
 pin INP 3 -18.2 $cd2
 pin INN 4 -18.2 [expr {$rowC - 3.385}]
 pin OUT 5 36.7 $outline
-pin NB 6 -15.6 -3.2
+rect metal3 22.4 [expr {$gateA - 0.3}] 23.0 [expr {$gateA + 0.3}]
+box values 22.4 [expr {$gateA - 0.3}] 23.0 [expr {$gateA + 0.3}]
+label NB c metal3
+port make 6
 
 save ota
 
-set pins(ota,VDD) {0.0 44.5}
-set pins(ota,VSS) {0.0 -3.0}
-set pins(ota,INP) {-18.2 20.5}
-set pins(ota,INN) {-18.2 12.515}
-set pins(ota,OUT) {36.7 44.5}
-set pins(ota,NB) {-15.6 -3.2}
-set bbox(ota) {-18.5 -3.5 37.0 44.8}
+set pins(ota,VDD) [list 0.0 $outline]
+set pins(ota,VSS) [list 0.0 $vss]
+set pins(ota,INP) [list -18.2 $cd2]
+set pins(ota,INN) [list -18.2 [expr {$rowC - 3.385}]]
+set pins(ota,OUT) [list 36.7 $outline]
+set pins(ota,NB) [list 22.7 $gateA]
+set bbox(ota) [list -18.5 -3.5 37.0 [expr {$outline + 0.3}]]

@@ -6,6 +6,7 @@ select area
 delete
 
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 # Via1 to Via4 are 0.3 um squares with both metals 0.05 um beyond
 proc via {level x y} {
@@ -112,9 +113,11 @@ place xsr sg13g2::sg13_hv_nmos 10.0 33.0 w 2.0 l 0.5 nf 1 m 1 guard 0 viagate 0 
 place xsc sg13g2::sg13_hv_nmos 13.0 33.0 w 2.0 l 0.5 nf 1 m 1 guard 0 viagate 0 botc 0
 place xkp sg13g2::sg13_hv_pmos 45.0 33.0 w 0.5 l 0.5 nf 1 m 1 guard 0 viagate 0 botc 0
 place xkn sg13g2::sg13_hv_nmos 51.0 33.0 w 0.5 l 0.5 nf 1 m 1 guard 0 viagate 0 botc 0
+place xrip sg13g2::sg13_hv_pmos 43.0 33.0 w 1.0 l 0.5 nf 1 m 1 guard 0 viagate 0 botc 0
+place xrin sg13g2::sg13_hv_nmos 38.3 33.0 w 0.5 l 0.5 nf 1 m 1 guard 0 viagate 0 botc 0
 
-# well tie of xkp
-rect nwell 43.79 31.8 47.5 34.2
+# well tie of xkp and xrip
+rect nwell 41.79 31.55 47.5 34.45
 rect hvnsd 46.53 32.53 46.83 33.27
 rect hvnsc 46.6 32.6 46.76 33.2
 rect metal1 46.6 31.6 46.76 33.25
@@ -124,9 +127,14 @@ rect metal1 46.6 31.6 48.3 32.0
 box values 7.0 31.9 7.3 33.9
 sg13g2::hvsubconn_draw
 rect metal1 7.0 27.0 7.3 33.9
-box values 41.0 31.9 41.3 33.9
+box values 40.0 31.9 40.3 33.9
 sg13g2::hvsubconn_draw
-rect metal1 41.0 27.0 41.3 33.9
+rect metal1 40.0 27.0 40.3 33.9
+
+# ring around the IN switches, the left side on the tie above
+# The RANGE bar crosses the right side, which keeps only its diffusion there.
+ring 7.15 29.0 15.3 35.75
+ring_gap 15.08 34.6 15.52 35.5 35.0 35.3
 
 # IN
 rect metal2 10.34 29.8 10.54 32.0
@@ -167,6 +175,20 @@ rect metal1 49.7 28.0 50.1 34.3
 
 # VDD
 rect metal1 47.9 28.0 48.3 32.0
+
+# RANGE INVERTER
+# RANGEB runs on Metal2 below the keepers to their RANGEB column, VDD above it.
+rect metal1 38.12 33.295 38.48 35.3
+rect metal1 42.82 33.545 43.18 35.3
+rect metal2 37.76 27.3 37.96 32.9
+via 1 37.86 27.3
+rect metal2 38.64 28.9 50.1 29.3
+rect metal2 38.64 28.9 38.84 32.9
+rect metal2 42.46 28.9 42.66 32.9
+via 1 49.9 29.1
+rect metal2 43.34 30.1 48.3 30.5
+rect metal2 43.34 30.1 43.54 32.9
+via 1 48.1 30.3
 
 # VSS
 rect metal1 1.8 27.0 55.7 27.6

@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import edges  # noqa: E402
+from command_bench import BenchError, compose, corner_from_environment, range_of, run_ngspice  # noqa: E402
 from edges import WaveformError, need, value_at  # noqa: E402
 
 MODEL = ROOT / "model"
@@ -48,56 +48,6 @@ MODEL_STEP = 5e-9
 TRACE_STEP = 50e-9
 LIGHTS_ON = 10e-6
 PERIODS_MEASURED = 2
-
-_NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                            r"could not be simulated|unable to find definition|no such command|"
-                            r"out of memory|unable to open", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    vddd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-
-def corner_from_environment(environ=None):
-    environ = os.environ if environ is None else environ
-
-    def get(name):
-        value = environ.get(f"SIGNOFF_{name}")
-        if not value:
-            raise BenchError(f"SIGNOFF_{name} is not set")
-        return value
-
-    def number(name):
-        try:
-            return float(get(name))
-        except ValueError as error:
-            raise BenchError(f"SIGNOFF_{name} is not a number: {get(name)!r}") from error
-
-    corner = Corner(get("CORNER"), number("VDD"), number("VDDD"), number("TEMP"),
-                    Path(get("HEADER")), Path(get("NETLIST")), Path(get("DIR")))
-    for path in (corner.header, corner.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    if not corner.folder.is_dir():
-        raise BenchError(f"{corner.folder}: no such folder")
-    return corner
-
-
-def range_of(fast):
-    if fast not in (0.0, 1.0):
-        raise BenchError(f"fast is {fast:g}, expected 0 or 1")
-    return "fast" if fast else "std"
 
 
 # NETLIST
@@ -143,39 +93,7 @@ def state_nodes(netlist_text):
     return nodes
 
 
-# DECKS
-
-def compose_deck(template, corner, params=None, control=(), extra=()):
-    """A run deck: the template's title line, the corner's header and netlist, the bench
-    libraries, parameters, an optional leading control block, the template's body and any
-    extra lines."""
-    lines = Path(template).read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{template}: no title line")
-    deck = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
-    deck += [f".include {library}" for library in LIBRARIES]
-    deck += [f".param {name}={value}" for name, value in (params or {}).items()]
-    if control:
-        deck += [".control", *control, ".endc"]
-    deck += lines[1:] + list(extra) + [".end"]
-    return "\n".join(deck) + "\n"
-
-
-def run_ngspice(folder, stem, text):
-    """Write and run one deck in folder; its log is stem.log. Raise on any failure."""
-    deck = folder / f"{stem}.sp"
-    deck.write_text(text)
-    log = folder / f"{stem}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, text=True)
-    output = log.read_text()
-    found = _NGSPICE_ERROR.search(output)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit status {result.returncode}"
-        raise BenchError(f"{stem}: ngspice failed ({reason}), see {log}")
-    return output
-
+# RECORDS
 
 def read_state(path):
     """Node voltages written by the transient as 'node level = volts' lines."""
@@ -356,7 +274,8 @@ def characterise(corner, folder=None):
     folder = Path(folder or corner.folder)
     nodes = state_nodes(corner.netlist.read_text())
     control = [f"set state_nodes = ( {' '.join(nodes)} )"]
-    run_ngspice(folder, "characterise_tran", compose_deck(MODEL / "characterise_tran.sp", corner, control=control))
+    run_ngspice(folder, "characterise_tran",
+                compose(MODEL / "characterise_tran.sp", corner, libraries=LIBRARIES, control=control))
     params = edges.read_params(folder / "characterise.params")
     columns = edges.read_waveforms(folder / "characterise.txt")
     dark = need(params, "dark", "params") * need(params, "a_m1", "params")
@@ -408,8 +327,8 @@ def run_ac(corner, folder, name, state, tia_dark):
         for stale in (folder / f"ac_{name}.params", folder / f"ac_{name}.txt"):
             stale.unlink(missing_ok=True)
         try:
-            run_ngspice(folder, stem, compose_deck(MODEL / "characterise_ac.sp", corner, params,
-                                                   control, [*nodesets, *solver]))
+            run_ngspice(folder, stem, compose(MODEL / "characterise_ac.sp", corner, params, LIBRARIES,
+                                              control, [*nodesets, *solver]))
             check_operating_point(edges.read_params(folder / f"ac_{name}.params"), name, tia_dark, corner.vddd)
             break
         except (BenchError, WaveformError) as error:
@@ -604,7 +523,7 @@ def run_transistors(corner, name, light, folder=None):
     """Duty cycles of the extracted channel with the nearest (m1) and farthest (m2) diode."""
     folder = Path(folder or corner.folder)
     params = {"fastrange": int(name == "fast"), "pattern_light": light}
-    run_ngspice(folder, "spread_pair", compose_deck(MODEL / "spread_pair.sp", corner, params))
+    run_ngspice(folder, "spread_pair", compose(MODEL / "spread_pair.sp", corner, params, LIBRARIES))
     params = edges.read_params(folder / "spread_pair.params")
     columns = edges.read_waveforms(folder / "spread_pair.txt")
     edges.check_state(columns, params, ("m1", "m2"), REFERENCE_WINDOW)

@@ -7,9 +7,10 @@ vbg bgsrc 0 1.2
 vrange rangesrc 0 {vdd*fastrange}
 
 * CHANNEL, FARTHEST DIODE
+* READY is tied to VDDD: the channel is characterised here, not the power-up sequence.
 * The AC source draws current from IN as the photocurrent does, so the low-frequency
 * transimpedance is positive.
-xch vdd vddd 0 in vref vth ib1 range out channel
+xch vdd vddd 0 in vref vth ib1 range vddd out channel
 xpd in 0 0 pd a={a_farthest} k={k_farthest}
 iac in 0 dc 0 ac 1
 xload sink out vddd 0 sg13g2_inv_1

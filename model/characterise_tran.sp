@@ -55,7 +55,8 @@ bdrive drive 0 v = v(ramp)
 + + (time < t_pulse_fast + period_fast ? ipk_fast*v(pfast) : 0)
 
 * CHANNEL, FARTHEST DIODE
-xch vdd vddd 0 in vref vth ib1 range out channel
+* READY is tied to VDDD: the channel is characterised here, not the power-up sequence.
+xch vdd vddd 0 in vref vth ib1 range vddd out channel
 xpd in 0 0 pd a={a_farthest} k={k_farthest}
 bphoto in 0 i = v(drive)
 xload sink out vddd 0 sg13g2_inv_1

@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
-from characterise import BenchError, WaveformError  # noqa: E402
+from command_bench import BenchError, corner_from_environment  # noqa: E402
+from edges import WaveformError  # noqa: E402
 
 SOURCES = [ROOT / "model" / name for name in ("tb_lfsr.sv", "encoder.sv", "photodiode.sv", "channel.sv")] \
     + [ROOT / "logic" / "track_select.sv"]
@@ -52,7 +54,7 @@ def run_range(results, name, light, corner, diodes):
 
 def main():
     try:
-        corner = characterise.corner_from_environment()
+        corner = corner_from_environment()
         light = float(os.environ.get("SIGNOFF_LIGHT", "nan"))
         if not light > 0:
             raise BenchError("SIGNOFF_LIGHT is not set or not a positive number")

@@ -30,8 +30,9 @@ xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light={pattern_light}
 xd2 pd_m2 0 p pd a={a_farthest} k={k_farthest} ipk={ipk} light={pattern_light}
 
 * CHANNELS
-xm1 vdd vddd 0 pd_m1 vref vth ib1 range out_m1 channel
-xm2 vdd vddd 0 pd_m2 vref vth ib2 range out_m2 channel
+* READY is tied to VDDD: the channel is characterised here, not the power-up sequence.
+xm1 vdd vddd 0 pd_m1 vref vth ib1 range vddd out_m1 channel
+xm2 vdd vddd 0 pd_m2 vref vth ib2 range vddd out_m2 channel
 xload1 sink1 out_m1 vddd 0 sg13g2_inv_1
 xload2 sink2 out_m2 vddd 0 sg13g2_inv_1
 

@@ -11,8 +11,10 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "characterise.py"
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
-from characterise import BenchError  # noqa: E402
+import command_bench  # noqa: E402
+from command_bench import BenchError  # noqa: E402
 from edges import WaveformError  # noqa: E402
 
 FREQ = np.logspace(3, 8, 201)   # 40 points a decade, as the AC deck sweeps
@@ -296,13 +298,13 @@ def environment(tmp_path, **changes):
 
 
 def test_corner_from_environment(tmp_path):
-    corner = characterise.corner_from_environment(environment(tmp_path))
+    corner = command_bench.corner_from_environment(environment(tmp_path))
     assert (corner.name, corner.vdd, corner.vddd, corner.temp) == ("tt", 3.3, 1.2, 27.0)
     for changes, message in (({"SIGNOFF_VDDD": None}, "SIGNOFF_VDDD is not set"),
                              ({"SIGNOFF_TEMP": "hot"}, "not a number"),
                              ({"SIGNOFF_NETLIST": str(tmp_path / "none.spice")}, "no such file")):
         with pytest.raises(BenchError, match=message):
-            characterise.corner_from_environment(environment(tmp_path, **changes))
+            command_bench.corner_from_environment(environment(tmp_path, **changes))
 
 
 def run_script(env):

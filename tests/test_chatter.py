@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "chatter.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import chatter  # noqa: E402
-from characterise import BenchError, Corner  # noqa: E402
+import command_bench  # noqa: E402
+from command_bench import BenchError, Corner  # noqa: E402
 from edges import WaveformError  # noqa: E402
 
 VDDD = 1.2
@@ -105,13 +106,17 @@ def test_sources_connect_each_diode_node():
 
 # TRANSITIONS
 
-def record(outputs, light_edges=((START + PERIOD / 8, 1), (START + 5 * PERIOD / 8, -1))):
-    """A light square at the crossings given, and OUT as the given (time, level) steps."""
+def record(outputs, light_edges=((START + PERIOD / 8, 1), (START + 5 * PERIOD / 8, -1)), ready=((10e-6, VDDD),)):
+    """A light square at the crossings given, and OUT and READY as the given (time, level)
+    steps."""
     time = np.arange(0.0, START + PERIOD, 0.2e-6)
     light = np.zeros_like(time)
     for at, direction in light_edges:
         light = np.where(time >= at, 1.0 if direction > 0 else 0.0, light)
-    columns = {"time": list(time)}
+    level = np.zeros_like(time)
+    for at, value in ready:
+        level = np.where(time >= at, value, level)
+    columns = {"time": list(time), "ready": list(level)}
     for channel in ("m1", "m2", "inc"):
         out = np.zeros_like(time)
         for at, level in outputs.get(channel, outputs["all"]):
@@ -170,6 +175,39 @@ def test_transitions_before_the_lights_do_not_count():
     assert (extra, missing) == (0, 0)
 
 
+def test_transitions_before_ready_do_not_count():
+    # READY rises after the lights come on but before their first edge
+    early = [(START + PERIOD / 32, VDDD), (START + PERIOD / 32 + 1e-6, 0.0)] + CLEAN
+    columns, params = record({"all": early}, ready=((START + PERIOD / 16, VDDD),))
+    extra, missing, _ = chatter.count_transitions(columns, params)
+    assert (extra, missing) == (0, 0)
+
+
+def test_transitions_after_ready_count():
+    early = [(START + PERIOD / 32, VDDD), (START + PERIOD / 32 + 1e-6, 0.0)] + CLEAN
+    columns, params = record({"all": early})
+    extra, _, _ = chatter.count_transitions(columns, params)
+    assert extra == 6
+
+
+@pytest.mark.parametrize("ready, message", [
+    (((START + PERIOD / 4, VDDD),), "after the first light edge"),
+    ((), "READY never rises"),
+    (((10e-6, VDDD), (START + PERIOD / 2, 0.0)), "low at the end"),
+], ids=["late", "never", "falls"])
+def test_a_record_without_ready_before_the_lights_is_refused(ready, message):
+    columns, params = record({"all": CLEAN}, ready=ready)
+    with pytest.raises(WaveformError, match=message):
+        chatter.count_transitions(columns, params)
+
+
+def test_a_record_without_ready_is_refused():
+    columns, params = record({"all": CLEAN})
+    del columns["ready"]
+    with pytest.raises(WaveformError, match="missing ready"):
+        chatter.count_transitions(columns, params)
+
+
 def test_a_record_without_light_edges_is_refused():
     columns, params = record({"all": []}, light_edges=())
     with pytest.raises(WaveformError, match="no light edge"):
@@ -182,12 +220,22 @@ def test_compose_makes_project_paths_absolute(tmp_path):
     template = tmp_path / "bench.sp"
     template.write_text("* title\n.include cells/cuatrack.sp\n.include chatter_pwl.sp\nr1 a 0 1k\n")
     corner = Corner("tt", 3.3, 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    deck = chatter.compose(template, corner, {"fastrange": 1}).splitlines()
+    deck = command_bench.compose(template, corner, {"fastrange": 1}, chatter.LIBRARIES).splitlines()
     assert deck[0] == "* title"
     assert deck[1:3] == [f".include {corner.header}", f".include {corner.netlist}"]
+    assert deck[3:5] == [f".include {library}" for library in chatter.LIBRARIES]
     assert f".include {ROOT / 'cells' / 'cuatrack.sp'}" in deck
     assert ".include chatter_pwl.sp" in deck
     assert ".param fastrange=1" in deck and deck[-1] == ".end"
+
+
+def test_compose_puts_control_first_and_extra_lines_last(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("* title\nr1 a 0 1k\n")
+    corner = Corner("tt", 3.3, 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = command_bench.compose(template, corner, None, (), ["set state = 1"], [".nodeset v(a)=0"]).splitlines()
+    assert deck[3:6] == [".control", "set state = 1", ".endc"]
+    assert deck[-3:] == ["r1 a 0 1k", ".nodeset v(a)=0", ".end"]
 
 
 def test_compose_refuses_a_deck_without_title(tmp_path):
@@ -195,7 +243,7 @@ def test_compose_refuses_a_deck_without_title(tmp_path):
     template.write_text("r1 a 0 1k\n")
     corner = Corner("tt", 3.3, 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
     with pytest.raises(BenchError, match="no title line"):
-        chatter.compose(template, corner, {})
+        command_bench.compose(template, corner, {})
 
 
 @pytest.mark.parametrize("changes", [{"SIGNOFF_FAST": None}, {"SIGNOFF_FAST": "0.5"}, {"SIGNOFF_HEADER": None}, {}])

@@ -64,6 +64,7 @@ def write_case(folder, outputs=None, periods=4, light=1.0, params=None, columns=
         signals[f"tia_{channel}"] = follows(channel, signals[f"light_{channel}"])
     for index in range(1, 5):
         signals[f"ib{index}"] = lambda t: BIAS
+    signals["ready"] = lambda t: VDDD
     signals.update(columns)
     for name in drop:
         del signals[name]
@@ -499,4 +500,84 @@ def test_average_waits_for_the_state_check(tmp_path):
     result, figures = run(tmp_path, "idd")
     assert result.returncode != 0
     assert "ib2 " in result.stderr
+    assert not figures
+
+
+# READY
+# READY must read high from the start of the counting window to the end of the record. In
+# write_case the window opens at one period (t_start), and t_ok waits for the first right edge.
+
+def ready_between(rise, fall=math.inf):
+    return lambda t: VDDD if rise <= t < fall else 0.0
+
+
+@pytest.mark.parametrize("figure", ["duty", "errors", "settle", "idd"])
+def test_ready_just_before_the_window_passes(tmp_path, figure):
+    write_case(tmp_path, columns={"ready": ready_between(0.95 * PERIOD), "isupply": constant(1e-4)},
+               params={"t_ref": PERIOD})
+    result, figures = run(tmp_path, figure)
+    assert result.returncode == 0, result.stderr
+    assert "READY high from" in result.stdout
+    assert figures
+
+
+@pytest.mark.parametrize("figure", ["duty", "errors", "idd"])
+def test_ready_falling_inside_the_window_gives_no_figure(tmp_path, figure):
+    write_case(tmp_path, columns={"ready": ready_between(0.0, 2.5 * PERIOD), "isupply": constant(1e-4)})
+    result, figures = run(tmp_path, figure)
+    assert result.returncode != 0
+    assert "READY low at 0.0001 s" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("figure", ["duty", "errors", "idd"])
+def test_ready_rising_late_gives_no_figure(tmp_path, figure):
+    write_case(tmp_path, columns={"ready": ready_between(1.5 * PERIOD), "isupply": constant(1e-4)})
+    result, figures = run(tmp_path, figure)
+    assert result.returncode != 0
+    assert "READY low at 4e-05 s, inside the window from 4e-05 s" in result.stderr
+    assert not figures
+
+
+def test_ready_low_for_one_sample_gives_no_figure(tmp_path):
+    dip = 2.5 * PERIOD
+    write_case(tmp_path, columns={"ready": lambda t: 0.0 if abs(t - dip) < STEP / 2 else VDDD})
+    result, figures = run(tmp_path, "duty")
+    assert result.returncode != 0
+    assert "READY low at 0.0001 s" in result.stderr
+    assert not figures
+
+
+def test_settling_counts_ready_from_t_ref(tmp_path):
+    write_case(tmp_path, columns={"ready": ready_between(0.5 * PERIOD)}, params={"t_ref": 0.4 * PERIOD})
+    result, figures = run(tmp_path, "settle")
+    assert result.returncode != 0
+    assert "READY low at 1.6e-05 s" in result.stderr
+    assert not figures
+
+
+def test_t_ok_waits_for_ready(tmp_path):
+    # the outputs are held low until READY, so every channel is right from the first rise after it
+    rise = 1.7 * PERIOD
+    outputs = {channel: (lambda t: t > rise and correct(t)) for channel in CHANNELS}
+    write_case(tmp_path, outputs, periods=5, columns={"ready": ready_between(rise)})
+    result, figures = run(tmp_path, "t_ok")
+    assert result.returncode == 0, result.stderr
+    assert figures["t_ok_us"] == pytest.approx([2.125 * PERIOD * 1e6] * 3, abs=0.1)
+
+
+def test_t_ok_fails_where_ready_falls_after_the_outputs_are_right(tmp_path):
+    write_case(tmp_path, periods=5, columns={"ready": ready_between(0.0, 4.6 * PERIOD)})
+    result, figures = run(tmp_path, "t_ok")
+    assert result.returncode != 0
+    assert "READY low at 0.000184 s" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("figure", ["duty", "errors", "t_ok", "settle", "idd"])
+def test_no_ready_column_gives_no_figure(tmp_path, figure):
+    write_case(tmp_path, columns={"isupply": constant(1e-4)}, drop=["ready"])
+    result, figures = run(tmp_path, figure)
+    assert result.returncode != 0
+    assert "missing ready" in result.stderr
     assert not figures
