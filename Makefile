@@ -3,6 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := cuatrack:spread cuatrack:tia_ac cuatrack:tia_loop cuatrack:buf_loop cuatrack:startup \
     cuatrack:bias_start cuatrack:idd cuatrack:function cuatrack:range_switch cuatrack:range_float \
+    cuatrack:supply_order cuatrack:pgood cuatrack:chatter \
     channel:channel_ac
 
 .PHONY: setup areas layout main times mismatch crossings plots tables test signoff check

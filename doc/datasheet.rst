@@ -12,8 +12,8 @@ cycle.
 
 Each channel is a shunt-feedback TIA (folded-cascode OTA, switched rppd feedback and a
 MIM feedback capacitor) followed by a continuous-time comparator with cross-coupled
-hysteresis and a down-shifter to VDDD. A constant-gm bias with start-up and a VBG-driven
-rhigh ladder with a two-stage Miller buffer are shared. The ladder sets the TIA reference
+hysteresis and an output gate on VDDD. A constant-gm bias with start-up, a VBG-driven
+rhigh ladder with a two-stage Miller buffer and a power-up detector are shared. The ladder sets the TIA reference
 VREF (0.9 V) and the common threshold VTH (1.3 V), which sits at mid-swing for the
 nominal 0.8 V signal in either range.
 
@@ -22,11 +22,12 @@ Block diagram
 
 ::
 
-    PD_M1  ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_M1 --+
-    PD_M2  ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_M2 --+-> track_select (core)
-    PD_INC ->[ TIA ]->[ comparator ]->[ VDDD shifter ]-> OUT_INC -+      -> 9-bit window
-               ^ VREF 0.9 V     ^ VTH 1.3 V        ^ IB 5 uA each
+    PD_M1  ->[ TIA ]->[ comparator ]->[ VDDD gate ]-> OUT_M1 --+
+    PD_M2  ->[ TIA ]->[ comparator ]->[ VDDD gate ]-> OUT_M2 --+-> track_select (core)
+    PD_INC ->[ TIA ]->[ comparator ]->[ VDDD gate ]-> OUT_INC -+      -> 9-bit window
+               ^ VREF 0.9 V     ^ VTH 1.3 V     ^ READY     ^ IB 5 uA each
     VBG 1.2 V ->[ buffer ]->[ ladder, 13 rhigh units ]    [ constant-gm bias ]-> IB1..IB4
+    VDD, bias, VREF, VTH ->[ power-up detector, timer ]-> PGOOD ->[ VDDD ]-> READY
     RANGE ----> every channel's feedback switch (pull-down: floating selects standard)
 
 Pins
@@ -59,7 +60,12 @@ Pins
      - Photodiode cathodes (anodes on VSS); photocurrent flows out of the pin into the TIA
    * - OUT_M1, OUT_M2, OUT_INC
      - digital out, VDDD level
-     - High while the track is lit above the common threshold
+     - High while the track is lit above the common threshold and READY is high; low
+       while READY is low or VDD is absent
+   * - READY
+     - digital out, VDDD level
+     - High once VDD, the bias and both references are good and the channels have
+       recovered (see Power-up); the outputs are valid only while it is high
 
 Operating conditions
 --------------------
@@ -94,18 +100,64 @@ Ranges
      - Nominal peak current
      - Swing at nominal light
      - Top pattern rate
+     - Lowest pattern rate
    * - standard
      - low or open
      - 1 MOhm
      - 0.8 uA
      - 0.8 V
      - 25 kHz
+     - 1 kHz
    * - fast
      - VDD
      - 250 kOhm
      - 3.2 uA
      - 0.8 V
      - 100 kHz
+     - 4 kHz
+
+The lowest rates are the slowest edges simulated with noise: at 1 kHz (standard) and 4 kHz
+(fast), with seeded noise on every diode sized from the channel's own output noise, each
+light edge gave exactly one output transition at every corner (row chatter, chatter bench).
+
+Power-up
+--------
+
+The power-up detector (VDD domain) watches VDD, the bias current and the two references.
+Once VDD is above its rising threshold, the bias current has arrived and VREF and VTH lie
+within 5 % of their targets, a timer runs, and only then does PGOOD rise. READY follows
+PGOOD on VDDD. Any failed check empties the timer and drops READY at once. Each output is
+the AND of its comparator and READY on VDDD, so every output is low while READY is low,
+while VDD is absent and while VDDD comes up before VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Four corners
+   * - VDD rising threshold
+     - 2.448 to 2.450 V
+   * - VDD falling threshold
+     - 2.298 to 2.299 V
+   * - Reference window edges
+     - 4.94 to 5.11 % from target
+   * - Timer after the last check passes
+     - 15.2 (ss_cold) to 22.9 us (ss_hot)
+   * - READY after VDDD 20 us before VDD (from the last supply at its level)
+     - 13.0 (ff_hot) to 20.3 us (ss_hot)
+   * - READY after VDD 20 us before VDDD
+     - 0 to 0.3 us (the timer has already run on VDD)
+   * - READY on a 1 ms ramp of both supplies
+     - high before the ramp ends
+   * - READY after a dip of VDD to 2.0 V or to 0.5 V (20 us, from the dip's end)
+     - 15.4 (ff_hot) to 22.0 us (ss_hot)
+   * - Time any output is high while its diode is dark or READY is low
+     - 0 in all five sequences at every corner
+
+The figures come from the pgood bench (detector alone) and the supply_order bench (whole
+IP, extracted channel, five sequences), signoff sim runs of 2026-12-24 at the four corners.
+Below about 0.63 V of VDDD no hv device on VDDD conducts, and OUT and READY float at about
+0.6 VDDD; logic on such a low VDDD is outside the operating range.
 
 Compensated photodiode areas
 ----------------------------
@@ -232,11 +284,14 @@ late derates on the 50 ns clock. The routed block is 39361 um2 (a 198 um square 
 Channel layout
 --------------
 
-The channel (TIA, comparator, range inverter and bias diode) is drawn in Magic from the
-kit's generators. The OTA and comparator input pairs are common-centroid rows with end
-dummies, and the four 250 kOhm feedback units are 32 straight rppd segments with end
-dummies under the MIM capacitors. It measures 16189 um2 and passes the kit's DRC and LVS
-(signoff/channel.toml).
+The channel (TIA, comparator with its gated output, range inverter and bias diode) is
+drawn in Magic from the kit's generators for a row of three abutted channels: IN on the
+south edge, OUT and IB on the north edge, and every shared net as a full-width Metal3 rail
+with a pin at each end. The input pairs, OTA sinks and mirror are interdigitated rows with
+end dummies, the four 250 kOhm feedback units are 32 straight rppd segments with end
+dummies under the MIM capacitors, substrate rings enclose the IN-side switches, the OTA
+pair and the VDDD stage, and a slotted VSS TopMetal2 cover lies over IN. It measures 63.2 x
+168.2 um (10,630 um2) and passes the kit's DRC and LVS (signoff/channel.toml).
 
 .. figure:: channel_layout.png
 
@@ -263,8 +318,10 @@ Integration notes
 * VBG is the chip's 1.2 V reference. VREF and VTH follow it as 9/12 and 13/12 of VBG.
 * In a larger deck, start the IP unpowered: VDD, VDDD, VBG and RANGE as PWL sources from
   0 V at time zero to their values in 1 us or more, a transient with ``uic``, and the
-  options ``method=gear reltol=1e-4 trtol=1 klu``. ngspice finds no DC operating point of
-  the whole IP, because each comparator's hysteresis latch sits on its TIA output. Allow
-  10 us after the ramp before an output is used. KLU is not for ``.noise``.
+  options ``method=gear reltol=1e-4 trtol=1 vntol=1e-4 klu``. ngspice finds no DC
+  operating point of the whole IP, because each comparator's hysteresis latch sits on its
+  TIA output. Use an output only once READY is high (up to 23 us after the ramp). KLU is
+  not for ``.noise``.
+* Wait for READY after power-up and after any VDD dip; the outputs are held low before.
 * For small-signal figures, use a small current step on the diode node and the step
   response, or nodesets from the dark state of a transient, as the model bench does.

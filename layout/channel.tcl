@@ -13,7 +13,7 @@ delete
 # IN enters on the south edge and climbs the west edge between two VSS tracks to the OTA
 # and the feedback network. The TIA output climbs the east edge to the comparator, which
 # is mirrored so that its inputs face it and its VDDD stage faces west. OUT, IB, VDDD and
-# PGOOD meet the north edge. Rails run the full width, so channels abut at one pitch.
+# READY meet the north edge. Rails run the full width, so channels abut at one pitch.
 set width 63.2
 set height 168.2
 array set origin {

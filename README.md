@@ -22,25 +22,37 @@ selects the standard range (1 MOhm, 0.8 uA peak, patterns to 25 kHz) or the fast
 
 | Block | File | Job |
 |---|---|---|
-| top | cells/cuatrack.sp | three channels, shared bias and references, RANGE pull-down |
+| top | cells/cuatrack.sp | three channels, shared bias and references, power-up detector, READY, RANGE pull-down |
 | channel | cells/channel.sp | OTA, feedback, comparator, range inverter, bias diode |
 | ota | cells/ota.sp | folded cascode, PMOS input |
 | tia_fb | cells/tia_fb.sp | switched rppd feedback, MIM feedback and load capacitors |
-| comp | cells/comp.sp | latch-load hysteresis comparator, VDD and VDDD inverters |
+| comp | cells/comp.sp | latch-load hysteresis comparator, VDD inverters, VDDD output gated by READY |
 | bias | cells/bias.sp | beta multiplier with rppd and start-up |
 | refbuf | cells/refbuf.sp | two-stage Miller buffer for VTH |
 | ladder | cells/ladder.sp | 1 : 3 : 9 rhigh ladder for FB and VREF |
+| pgood | cells/pgood.sp | VDD, bias and reference checks with a settling timer, PGOOD |
+
+READY is a VDDD-level output pin, driven by two VDDD inverters from PGOOD. PGOOD rises when
+VDD is above about 2.45 V (it falls below about 2.30 V), the bias current has arrived and
+VREF and VTH lie within 5 % of their targets, and then only after a 2.4 pF timer has run
+(15 to 23 us over the corners), which covers the TIAs' recovery from the rail. OUT_M1,
+OUT_M2 and OUT_INC are each the AND of the channel's comparator and READY, drawn on VDDD,
+so they are low whenever READY is low or VDD is absent, whatever the light. Logic should
+ignore the outputs while READY is low.
 
 ## Channel layout
 
-The channel (TIA, comparator, range inverter and bias diode) is drawn in Magic from the
-kit's generators by layout/channel.tcl, which places the blocks drawn by layout/ota.tcl,
-layout/tia_fb.tcl, layout/comp.tcl and layout/parts.tcl and wires them by coordinates.
-The OTA and comparator input pairs are common-centroid rows with end dummies, the
-OTA's sinks, cascodes and PMOS mirror are matched rows, and the four 250 kOhm feedback
-units are 32 straight rppd segments side by side with a dummy at each end, under the
-feedback and load MIM capacitors. IN runs up the left edge and the TIA output up the
-right, 61 um apart. The channel measures 16189 um2 (signoff's lvs figure).
+The channel (TIA, comparator with its gated output, range inverter and bias diode) is
+drawn in Magic from the kit's generators by layout/channel.tcl, which places the blocks
+drawn by layout/ota.tcl, layout/tia_fb.tcl, layout/comp.tcl and layout/parts.tcl and wires
+them by coordinates. It is drawn for a row of three abutted channels (layout/array.tcl
+draws the row): IN on the south edge, OUT and IB on the north edge, and VSS, VREF, VDD,
+RANGE, VTH, VDDD and READY as full-width Metal3 rails with a pin at each end. Input pairs,
+OTA sinks and mirror are interdigitated rows with end dummies, substrate rings
+(layout/ring.tcl) enclose the IN-side switches, the OTA pair and the VDDD output stage, and
+a slotted VSS TopMetal2 cover lies over IN and the feedback network. The cell is 63.2 x
+168.2 um, 10,630 um2 (signoff's area figure; 16,189 um2 in the first drawing).
+doc/channel_layout.rst gives the floorplan, the pins and the extracted capacitances.
 
 ![Channel layout](doc/channel_layout.png)
 
@@ -61,10 +73,12 @@ start the IP unpowered, and an integrator should do the same in a larger deck:
 
 - VDD, VDDD, VBG and RANGE as PWL sources from 0 V at time zero to their values in 1 us
   or more, so the transient's own operating point is the unpowered circuit;
-- options `method=gear reltol=1e-4 trtol=1 klu`. With the extracted channel the default
-  solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU ran the
-  same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for .noise;
-- 10 us after the ramp before any output is used;
+- options `method=gear reltol=1e-4 trtol=1 vntol=1e-4 klu`. With the extracted channel
+  the default solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU
+  ran the same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for
+  .noise. With the default vntol, Newton took about 16 iterations a step at ff_hot
+  (doc/failures.rst);
+- READY high before any output is used (up to 23 us after the ramp);
 - for small-signal figures, a small current step on the diode node and the step
   response (benches/bandwidth.py), not an AC analysis.
 
@@ -123,6 +137,14 @@ passed and the same table, in 1407 s wall for `make check` on 8 cores.
 | flow_setup_slack | at least 0 ns | | 38.49 (slow) | routed logic | flow | 195 s wall, 2 cores |
 | flow_hold_slack | at least 0 ns | | 0.110 (fast) | routed logic | flow | 195 s wall, 2 cores |
 | flow_route_violations | 0 | | 0 | routed logic | flow | 195 s wall, 2 cores |
+| power_up_outputs_vddd_first (own) | at most 0 us | 0 | 0 at every corner | extraction | supply_order (VDDD first) | about 100 s |
+| power_up_outputs (own) | at most 0 us | 0 | 0 at every corner, four sequences | extraction | supply_order | about 100 s |
+| power_up_ready (own) | at most 50 us | 0 to 20.6 | 22.0 (ss_hot, dip to 0.5 V) | extraction | supply_order | about 100 s |
+| pgood_vdd_on (own) | at most 2.6 V | 2.450 | 2.450 (ss_cold) | schematic | pgood | 27 s |
+| pgood_vdd_off (own) | at least 2.1 V | 2.299 | 2.298 (ff_hot) | schematic | pgood | 27 s |
+| pgood_hysteresis (own) | at least 50 mV | 151.1 | 149.2 (ff_hot) | schematic | pgood | 27 s |
+| pgood_window (own) | 3 to 7 % | 4.97 to 5.08 | 5.11 (ff_hot) | schematic | pgood | 27 s |
+| chatter (own) | at most 0 extra transitions | 0, both ranges | 0 at every corner, both ranges | extraction | chatter | 75 s |
 | lfsr_bit_errors (stretch) | 0 errors | 0 | 0 at every corner, 0.8 and 1.2 light, both ranges | model and RTL | lfsr | 30 s |
 
 The drawn channel passes the kit's DRC with no error and matches its schematic in LVS
@@ -183,6 +205,34 @@ crossings, `make mismatch` runs the spread bench over 100 fixed-seed samples, an
 the diode table. After a whole sign-off run, `make tables` runs the noise and block-current
 benches and writes the datasheet's tables (doc/generated/), and `make plots` redraws its
 plots from the run's folders.
+
+## CI budget
+
+CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
+time. The table gives each bench's runs in one `make check` and its CPU time per run,
+measured on 2026-12-24 and 25 with `signoff sim` while 3 to 9 other ngspice runs shared
+the 8 cores; a run alone takes about a quarter less (a spread run at tt: 30 s alone, 40 s
+beside eight others).
+
+| Bench | Runs per sign-off | CPU per run | CPU-minutes |
+|---|---|---|---|
+| spread | 24 at the corners, 120 mismatch samples at tt | 30 to 40 s | about 85 |
+| function | 8 (4 corners, 2 ranges) | 175 s | 23 |
+| supply_order | 20 (4 corners, 5 sequences), 4 more for the fault m1_gate_on_vddd | 124 s on average (150 s for VDDD first at ff_hot) | about 50 |
+| startup | 8 | 100 s | 13 |
+| chatter | 8 | 75 s | 10 |
+| range_switch | 4 | 78 s | 5 |
+| model, lfsr | 4 each, plus 4 model runs for the fault ladder_tap_high | 30 to 60 s | about 10 |
+| tia_ac | 4, plus 4 for the fault fast_switch_tap | 40 s | 5 |
+| idd, range_float, pgood, loops, bias_start | 2, 4, 4, 8, 8 | 1 to 60 s | about 6 |
+| flow, logic | 1 each, plus logic for the fault recurrence_tap | 195 s wall on 2 cores, 64 s | about 9 |
+| layout, pytest, signoff/channel.toml | 1 each | | about 5 |
+
+The sum is about 220 CPU-minutes, over the 180 allowed. What the new power-up
+and chatter benches added (about 70 CPU-minutes) outweighs what was saved in the spread
+bench (one measured period instead of two, about 20 CPU-minutes), because every top run
+spends about 20 s of CPU on the unpowered start and the wait for READY, which no step
+limit shortens (doc/failures.rst).
 
 ## Tools
 
