@@ -263,7 +263,7 @@ they are built.
      - One run per sequence (a swept parameter), dark diodes and a 5 us step limit during
        the 1 ms ramp, and the fault caught by a row on the short VDDD-first sequence
        alone (about 140 us). The spread bench measures one lit period instead of two,
-       and the top configuration takes ``vntol=1e-4``, which removed a Newton stall at
+       and the top configuration takes ``rshunt=1e12``, which removed a Newton stall at
        ff_hot (doc/failures.rst).
      - The CI budget table in the README.
 

@@ -164,12 +164,21 @@ Power-up detector
   and the delay read near zero. Fix: the bench times OK and PGOOD at a fixed 1.2 V.
 * **Sixteen Newton iterations a step at ff_hot.** The supply_order runs took 12 to over 22
   minutes of CPU each at ff_hot against about 100 s at tt. The internal noise node of the
-  PSP model in one comparator transistor rang by about 1 uV from step to step, above the
-  default 1 uV voltage tolerance, so Newton ran to its limit and the step was cut. It
-  came only with the extracted channel, only at ff and 125 C, and came and went with any
-  small change to the netlist. Fix: ``vntol=1e-4`` in the top configuration's options,
-  the same as reltol at 1 V. Case 1 at ff_hot went from about 750 to 150 CPU seconds; the
-  duty cycles of a tt spread run moved by under 1e-4 points.
+  PSP model in one comparator transistor (xinvp of M1) rang by 1 uV to 0.2 mV from step to
+  step, so Newton ran to its limit and the step was cut. It came only with the extracted
+  channel, only at ff and 125 C, and came and went with any small change to the netlist.
+  A voltage tolerance of 100 uV (``vntol=1e-4``) took case 1 from about 750 to 150 CPU
+  seconds, but the 1 ms ramp still took over 12 minutes, because at low VDD the node rang
+  by 0.2 mV. Fix: ``rshunt=1e12`` in the top configuration's options, 1 TOhm from every
+  node, internal ones too, to ground. Case 1 at ff_hot took 42 s and the first 200 us of
+  the slow ramp 6 s instead of 51 s, at 3.1 to 3.3 iterations a step as at tt. The duty
+  cycles of spread runs moved by 0.003 points at most (tt and ff_hot), and the
+  supply_order figures of case 1 at ff_hot not at all.
+* **vntol=1e-4 stopped the chatter bench.** With the looser voltage tolerance, the chatter
+  run at tt in the standard range stopped with "timestep too small" at 210 us, with the
+  trouble on the M1 diode node, as in the review's slow-edge stop. The same deck with
+  ``rshunt=1e12`` and the default tolerance ran through (92 s), and all eight chatter runs
+  gave 0 extra transitions. vntol is back at its default.
 * **The READY wait doubled the spread bench's start.** With every output held low until
   READY, the lights come on at 30 us instead of 10 us. The unpowered start (about 1100
   steps in the first 6 us: the detector's window comparators crossing during the 1 us

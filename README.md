@@ -73,10 +73,10 @@ start the IP unpowered, and an integrator should do the same in a larger deck:
 
 - VDD, VDDD, VBG and RANGE as PWL sources from 0 V at time zero to their values in 1 us
   or more, so the transient's own operating point is the unpowered circuit;
-- options `method=gear reltol=1e-4 trtol=1 vntol=1e-4 klu`. With the extracted channel
+- options `method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu`. With the extracted channel
   the default solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU
   ran the same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for
-  .noise. With the default vntol, Newton took about 16 iterations a step at ff_hot
+  .noise. Without rshunt, Newton took 16 to 25 iterations a step at ff_hot
   (doc/failures.rst);
 - READY high before any output is used (up to 23 us after the ramp);
 - for small-signal figures, a small current step on the diode node and the step
@@ -218,9 +218,9 @@ beside eight others).
 |---|---|---|---|
 | spread | 24 at the corners, 120 mismatch samples at tt | 30 to 40 s | about 85 |
 | function | 8 (4 corners, 2 ranges) | 175 s | 23 |
-| supply_order | 20 (4 corners, 5 sequences), 4 more for the fault m1_gate_on_vddd | 124 s on average (150 s for VDDD first at ff_hot) | about 50 |
+| supply_order | 20 (4 corners, 5 sequences), 4 more for the fault m1_gate_on_vddd | 74 s on average | about 30 |
 | startup | 8 | 100 s | 13 |
-| chatter | 8 | 75 s | 10 |
+| chatter | 8 | 82 s | 11 |
 | range_switch | 4 | 78 s | 5 |
 | model, lfsr | 4 each, plus 4 model runs for the fault ladder_tap_high | 30 to 60 s | about 10 |
 | tia_ac | 4, plus 4 for the fault fast_switch_tap | 40 s | 5 |
