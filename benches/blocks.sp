@@ -10,8 +10,9 @@
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
 .param ramp=1u
-.param lights_on=10u
+.param lights_on=30u
 .csparam lights_on={lights_on}
+.csparam vddd={vddd}
 .csparam a_m1={a_nearest}
 .csparam a_m2={a_farthest}
 .csparam a_inc={a_inc}
@@ -96,7 +97,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 shell mkdir -p std fast
-save v(darkunit) v(vref) v(vth) v(xm1.tiaout) v(xm2.tiaout) v(xinc.tiaout) v(p) v(pinc)
+save v(darkunit) v(ready) v(vref) v(vth) v(xm1.tiaout) v(xm2.tiaout) v(xinc.tiaout) v(p) v(pinc)
 save @n.xbias.xo1.nsg13_hv_pmos[ids] @n.xbias.xo2.nsg13_hv_pmos[ids]
 save @n.xbias.xo3.nsg13_hv_pmos[ids] @n.xbias.xo4.nsg13_hv_pmos[ids]
 save i(vbias) i(vbuf) i(vpgood) i(vready) i(vladder) i(vload) i(vrange)
@@ -159,9 +160,11 @@ foreach fast 0 1
   let ib2 = @n.xbias.xo2.nsg13_hv_pmos[ids]
   let ib3 = @n.xbias.xo3.nsg13_hv_pmos[ids]
   let ib4 = @n.xbias.xo4.nsg13_hv_pmos[ids]
+  let ready = v(ready)
   let dark = v(darkunit)[0]
-  wrdata $waves isupply light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4
-  echo "t_start $&t_start" > $params
+  wrdata $waves isupply light_m1 light_m2 light_inc vref vth tia_m1 tia_m2 tia_inc ib1 ib2 ib3 ib4 ready
+  echo "vddd $&vddd" > $params
+  echo "t_start $&t_start" >> $params
   echo "t_check $&lights_on" >> $params
   echo "dark $&dark" >> $params
   echo "rf $&rf" >> $params

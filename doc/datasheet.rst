@@ -155,7 +155,8 @@ while VDD is absent and while VDDD comes up before VDD.
      - 0 in all five sequences at every corner
 
 The figures come from the pgood bench (detector alone) and the supply_order bench (whole
-IP, extracted channel, five sequences), signoff sim runs of 2026-12-24 at the four corners.
+IP, extracted channel, five sequences) at the four corners, in the signoff run of cuatrack
+of 2026-12-25.
 Below about 0.63 V of VDDD no hv device on VDDD conducts, and OUT and READY float at about
 0.6 VDDD; logic on such a low VDDD is outside the operating range.
 
@@ -185,26 +186,28 @@ schematic, the model, or the routed logic.
 .. include:: generated/spec.rst
 
 The main figure is met with more than half its margin left. The duty-cycle spread between
-the nearest and the farthest diode is at most 0.664 points on the extracted channel (ff_hot,
-standard range, 0.8 light), and 0.462 points in the worst of 20 fixed-seed mismatch
-samples, with no trim. Each channel's duty cycle at nominal light lies between 48.45 and
-53.37 %. The figures come from the signoff run of cuatrack of 2026-12-24 (SIGNOFF PASS) and the signoff run of
-channel of the same day (SIGNOFF PASS).
+the nearest and the farthest diode is at most 0.662 points on the extracted channel (ff_hot,
+standard range, 0.8 light), and 0.592 points in the worst of 20 fixed-seed mismatch
+samples, with no trim. Each channel's duty cycle at nominal light lies between 48.48 and
+53.38 %. The figures come from the signoff run of cuatrack of 2026-12-25 (SIGNOFF PASS) and the signoff run of
+channel of the same day (SIGNOFF PASS), both in ``.ci/run`` on a clean clone.
 
 Crossings and mismatch
 ----------------------
 
 The locked corners pair the low supply with slow devices and the high supply with fast
 ones. ``make crossings`` of 2026-12-24 ran the eight other crossings of process, supply,
-temperature and passives on the same circuit (doc/crossings.rst), with fixed seeds and
+temperature and passives on the circuit before the power-up detector, the output gate and
+the redrawn channel were added (doc/crossings.rst; not run again since), with fixed seeds and
 the specification's limits. Every row they carry was met. The worst spread was 0.681
 points (ss devices, bcs passives, 2.7 V, 125 C), the least fast-range bandwidth 493.6 kHz
 (ff devices, wcs passives, 3.6 V, -40 C), and the least buffer phase margin 66.0 degrees.
 At the slow, low-supply, hot crossing the comparator's input pair leaves saturation at its
 decision, so its hysteresis grows to about 93 mV, which moves every channel's duty cycle
 alike. ``make mismatch`` of the same day ran 100 fixed-seed samples of the spread bench on
-the extraction in the fast range at 0.8 light (where the 20-sample row came out worst):
-worst 0.731 points (sample 31), mean 0.193, sigma 0.153, against the 3-point limit.
+the extraction (of the first drawing) in the fast range at 0.8 light (where the 20-sample
+row came out worst then): worst 0.731 points (sample 31), mean 0.193, sigma 0.153, against
+the 3-point limit. It has not been run on the present circuit.
 
 Channel model
 -------------
@@ -225,7 +228,7 @@ The model runs in Icarus 13 and in Verilator 5.
 .. figure:: tia_ac.png
 
    Transimpedance of the extracted channel with the farthest diode, both ranges, at every
-   corner (AC analysis of the model bench, signoff run of cuatrack of 2026-12-24).
+   corner (AC analysis of the model bench, signoff run of cuatrack of 2026-12-25).
 
 Noise and hysteresis margin
 ---------------------------
@@ -248,8 +251,8 @@ Supply current by block
 
 Taken from a transient with the patterns running, each block on its own supply source,
 on the schematic at 3.3 V and 27 C (benches/blocks.sp). The sum of every source lies
-0.04 uA (standard) and 0.10 uA (fast) below row supply_current, whose idd bench runs the
-same patterns on the extracted channel.
+0.05 uA (standard) and 0.11 uA (fast) below row supply_current, whose idd bench runs the
+same patterns on the extracted channel. The power-up detector draws 6.3 uA from VDD.
 
 .. include:: generated/blocks.rst
 
@@ -266,7 +269,7 @@ follow the recurrence. A back-and-forth inside a run of equal bits leaves the wi
 whole elements ahead with ``valid`` high, for at most eight elements, and no check can
 see it. doc/logic.rst gives the ports, the rules and this case in full.
 
-In the signoff run of cuatrack of 2026-12-24 the self-checking bench
+In the signoff run of cuatrack of 2026-12-25 the self-checking bench
 (logic/tb_track_select.sv: three channel models at the model's typical standard-range
 parameters, with the fast range's 250 kOhm in the fast range; 13 cases in each range: forward motion,
 acceleration, reversal on either track, dither over a rising and a falling INC edge, the
@@ -300,12 +303,12 @@ pair and the VDDD stage, and a slotted VSS TopMetal2 cover lies over IN. It meas
 .. figure:: duty_light.png
 
    Duty cycle of the nearest and farthest channel against light at the top rate, every
-   corner, extracted channel (spread bench, signoff run of cuatrack of 2026-12-24).
+   corner, extracted channel (spread bench, signoff run of cuatrack of 2026-12-25).
 
 .. figure:: function_tt.png
 
    Light, TIA outputs and outputs over 16 elements of the M-code in the standard range at
-   tt, extracted channel (function bench, signoff run of cuatrack of 2026-12-24).
+   tt, extracted channel (function bench, signoff run of cuatrack of 2026-12-25).
 
 Integration notes
 -----------------

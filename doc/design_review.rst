@@ -294,6 +294,15 @@ Plan numbers that changed
   capacitor node, well under the 10 fF allowed for OUT-to-IN coupling. The drawn feedback
   units are eight straight 61 um rppd segments each and read about 0.6 % below the
   schematic's bent units, which LVS accepts.
+* The channel was drawn again for a row of three, with the output gate added: 63.2 x
+  168.2 um (10,630 um2), 34.9 fF on IN, 3.2 fF from IN to the TIA output
+  (doc/channel_layout.rst).
+* PGOOD's VDD thresholds sit at 2.448 to 2.450 V rising and 2.298 to 2.299 V falling, a
+  little above the plan's "about 2.4 V", so that VDD at 2.7 V keeps 250 mV of margin at
+  every corner. READY's delay comes from a timer (15 to 23 us) rather than a check of the
+  TIA loops, because a timer needs no connection into the channels. It is several times
+  the TIAs' recovery at tt (3.8 to 4.75 us), and READY still meets the 50 us start-up row with 23 us to
+  spare (26.7 us at ss_hot in the standard range).
 * The top has no DC operating point that ngspice finds, so every top bench starts
   unpowered and the TIA bandwidth comes from a step response (C1 above).
 * The RANGE pull-down is a mirror of the buffer's bias, 0.87 to 1.20 uA (C3 above).
@@ -322,7 +331,8 @@ Supply current by block
 
 Typical corner, 3.3 V, 27 C. The block figures come from each block's own development
 testbench with an ideal 5 uA into its bias diode (not committed); the total is row
-supply_current from the idd bench.
+supply_current from the idd bench (the signoff run of cuatrack of 2026-12-25, with the
+power-up detector; 256.8 and 261.6 uA before it).
 
 =================  ============  ==================================
 Block              Current (uA)  Note
@@ -333,6 +343,7 @@ ota                54.7          per channel, bias diode excluded
 comp               11.6 to 16.3  per channel, OUT high and OUT low
 bias diode         5.0           per channel
 RANGE pull-down    1.0           fast range only, range_float bench
-top, standard      256.8         idd bench, patterns running
-top, fast          261.6         idd bench, patterns running
+power-up detector  6.3           blocks bench, schematic
+top, standard      263.6         idd bench, patterns running
+top, fast          268.5         idd bench, patterns running
 =================  ============  ==================================

@@ -182,8 +182,9 @@ Power-up detector
 * **The READY wait doubled the spread bench's start.** With every output held low until
   READY, the lights come on at 30 us instead of 10 us. The unpowered start (about 1100
   steps in the first 6 us: the detector's window comparators crossing during the 1 us
-  ramp, then each TIA leaving the rail) costs about 19 s of a run, and ``trtol=7`` still
-  stops with "timestep too small" at the first comparator edge. Fix: the bench measures
+  ramp, then each TIA leaving the rail) costs about 19 s of a run. ``trtol=7`` and
+  ``trtol=3`` still stop with "timestep too small" at the first comparator edge, and
+  ``trtol=2`` saves only about a tenth. Fix: the bench measures
   the first lit period only (the pattern carries no noise) and ends 1.6 periods after the
   lights come on, about 30 s a run at tt in either range.
 
@@ -249,5 +250,10 @@ Datasheet benches
   with wrdata's default digits, and edges.py refused the record. Fix: ``set numdgt=15``.
 * **Variables in file names.** In ``wrdata tia_$range.txt`` ngspice read the variable as
   ``range.txt``. Fix: the whole name is set in each branch.
+* **The block-current bench had no READY.** After the outputs were gated by READY, its
+  post refused the record (no READY column), and with the lights on at 10 us the fast
+  range's averaging window would have started before READY. Fix: READY is written with
+  the waveforms, VDDD goes to the parameters, and the lights come on at 30 us as in the
+  idd bench.
 * **meas lines read as figures.** signoff reads every ``name = number`` line of a deck's
   output. Fix: meas printouts go to /dev/null, each under a name of its own.

@@ -335,7 +335,8 @@ def test_missing_area_file_fails(tmp_path):
 
 # SUPPLY CURRENT TABLE
 
-BLOCKS = {"bias": 30.0, "buf": 15.0, "ladder": 5.0, "load": 0.001, "range": 1.0}
+BLOCKS = {"bias": 30.0, "buf": 15.0, "ladder": 5.0, "pgood": 6.3, "ready": 0.00004, "load": 0.001,
+          "range": 1.0}
 for _channel in ("m1", "m2", "inc"):
     BLOCKS.update({f"ota_{_channel}": 55.0, f"fb_{_channel}": 1e-8, f"comp_{_channel}": 13.8,
                    f"shift_{_channel}": 0.002})

@@ -19,7 +19,8 @@ SCRIPT = "doc/scripts/tables.py"
 SOURCES = {
     "spread": "extraction", "tia_ac": "extraction", "startup": "extraction", "idd": "extraction",
     "function": "extraction", "range_switch": "extraction", "range_float": "extraction",
-    "channel_ac": "extraction", "flow": "routed logic",
+    "channel_ac": "extraction", "supply_order": "extraction", "chatter": "extraction",
+    "flow": "routed logic", "pgood": "schematic",
     "tia_loop": "schematic", "buf_loop": "schematic", "bias_start": "schematic",
     "noise": "schematic", "blocks": "schematic",
     "model": "model", "lfsr": "model and RTL", "logic": "RTL and model",
@@ -46,9 +47,11 @@ INSTANCES = {"xladder": "ladder", "xota": "OTA", "xbuf": "threshold buffer", "xf
 CHANNELS = (("m1", "M1"), ("m2", "M2"), ("inc", "INC"))
 SHARED_BLOCKS = (("bias", "Bias, with its four outputs", "VDD"),
                  ("buf", "Threshold buffer, less the ladder", "VDD"),
-                 ("ladder", "Ladder, through the buffer", "VDD"))
+                 ("ladder", "Ladder, through the buffer", "VDD"),
+                 ("pgood", "Power-up detector", "VDD"),
+                 ("ready", "READY inverters", "VDDD"))
 CHANNEL_BLOCKS = (("ota", "OTA", "VDD"), ("fb", "feedback and range inverter", "VDD"),
-                  ("comp", "comparator", "VDD"), ("shift", "down-shifter", "VDDD"))
+                  ("comp", "comparator", "VDD"), ("shift", "output gate", "VDDD"))
 BENCH_SOURCES = (("load", "Logic inputs on the outputs (bench)", "VDDD"),
                  ("range", "RANGE pull-down, from the pin driver", "RANGE"))
 

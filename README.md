@@ -103,68 +103,73 @@ model and lfsr benches simulate the extracted channel for the model's parameters
 then run the model; the model bench also runs the extracted channel on the spread
 pattern, to compare. "Typical" is the tt corner, "worst" the worst over tt, ss_cold,
 ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figures come
-from `signoff run signoff/cuatrack.toml` and `signoff run signoff/channel.toml` of
-2026-12-24 (1411 s and under 30 s wall on 8 cores, both SIGNOFF PASS; every planted fault was
-caught). CPU time is per run of the bench at tt: from `make times` of the same day for
-the decks (user time including signoff's own overhead), from the bench's own `cpu:` line
-for model and lfsr, and wall time for logic and flow.
-`.ci/run` on a clean clone with an empty HOME, on the same day, exited 0 with 424 tests
-passed and the same table, in 1407 s wall for `make check` on 8 cores.
+from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `signoff run`
+on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
+caught) after 497 passing tests, and exited 0 in 2143 s wall for `make check` on 8 cores.
+CPU time is per run of the bench at tt. The rows marked "2026-12-24" in that column come
+from `make times` of that day (user time including signoff's own overhead, before the
+power-up detector and READY were added); the others were taken on 2026-12-24 and 25 with
+`signoff sim` beside other runs (see "CI budget"). Model and lfsr give their own `cpu:`
+line, and logic and flow are wall time.
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
-| duty_spread | at most 2 points | 0.0008 to 0.031 | 0.664 (ff_hot, standard, 0.8 light) | extraction | spread | 40 s |
-| duty_nominal | 44 to 56 % | 49.58 to 49.84 | 48.45 to 53.37 (ss_hot) | extraction | spread | 40 s |
-| duty_spread_mc | at most 3 points | | 0.462 (sample 1, fast, 0.8 light) | extraction | spread | 40 s |
-| tia_bw_std | at least 150 kHz | 339.8 | 273.1 (ss_hot) | extraction | tia_ac | 40 s (both ranges) |
-| tia_bw_fast | at least 400 kHz | 585.4 | 471.5 (ss_hot) | extraction | tia_ac | 40 s (both ranges) |
-| channel_bw_fast | at least 400 kHz | 585.4 | 471.6 (ss_hot) | extraction, channel alone | channel_ac | 12 s (both ranges) |
-| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s |
-| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 1.2 s |
-| startup | at most 50 us | 1.7 to 15.8 | 16.7 (ss_hot, standard) | extraction | startup | 52 s |
-| bias_startup | at most 5 % | 0.00002 | 0.0015 (ss_cold) | schematic | bias_start | 1.0 s |
-| supply_current | at most 450 uA | 256.8 standard, 261.6 fast | (tt only) | extraction | idd | 34 s |
-| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | 100 s |
-| function | 0 errors | 0 | 0 at every corner | extraction | function | 100 s |
-| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | 42 s |
-| range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | 20 s |
-| range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | 20 s |
-| range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | 20 s |
-| model_duty | at most 1 point | 0.0015 to 0.054 | 0.056 (ff_hot, fast, 0.8 light) | model against extraction | model | 30 s |
-| model_duty_window (own) | 44 to 56 % | 49.59 to 49.84 | 48.46 to 53.37 (ss_hot, standard) | model | model | 30 s |
+| duty_spread | at most 2 points | 0.0007 to 0.033 | 0.662 (ff_hot, standard, 0.8 light) | extraction | spread | 30 to 40 s |
+| duty_nominal | 44 to 56 % | 49.61 to 49.86 | 48.48 to 53.38 (ss_hot) | extraction | spread | 30 to 40 s |
+| duty_spread_mc | at most 3 points | | 0.592 (sample 10, standard, 0.8 light) | extraction | spread | 30 to 40 s |
+| tia_bw_std | at least 150 kHz | 340.6 | 273.7 (ss_hot) | extraction | tia_ac | 40 s (both ranges), 2026-12-24 |
+| tia_bw_fast | at least 400 kHz | 586.0 | 472.1 (ss_hot) | extraction | tia_ac | 40 s (both ranges), 2026-12-24 |
+| channel_bw_fast | at least 400 kHz | 586.1 | 472.1 (ss_hot) | extraction, channel alone | channel_ac | 12 s (both ranges), 2026-12-24 |
+| tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s, 2026-12-24 |
+| buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 1.2 s, 2026-12-24 |
+| startup | at most 50 us | 15.8 to 25.8 | 26.7 (ss_hot, standard) | extraction | startup | 100 s |
+| bias_startup | at most 5 % | 0 | 0.0016 (ss_cold) | schematic | bias_start | 1.0 s, 2026-12-24 |
+| supply_current | at most 450 uA | 263.6 standard, 268.5 fast | (tt only) | extraction | idd | 60 s |
+| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | 175 s |
+| function | 0 errors | 0 | 0 at every corner | extraction | function | 175 s |
+| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | 78 s |
+| range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | 20 s, 2026-12-24 |
+| range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | 20 s, 2026-12-24 |
+| range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | 20 s, 2026-12-24 |
+| model_duty | at most 1 point | 0.0020 to 0.055 | 0.057 (ff_hot, fast, 0.8 light) | model against extraction | model | 30 s, 2026-12-24 |
+| model_duty_window (own) | 44 to 56 % | 49.61 to 49.85 | 48.48 to 53.37 (ss_hot, standard) | model | model | 30 s, 2026-12-24 |
 | logic_failures | 0 failures | 0 (13 cases, both ranges) | (one corner) | RTL and model | logic | 64 s wall |
 | logic_reset_unknown | 0 outputs | 0 | (one corner) | RTL | logic | 64 s wall |
 | flow_setup_slack | at least 0 ns | | 38.49 (slow) | routed logic | flow | 195 s wall, 2 cores |
 | flow_hold_slack | at least 0 ns | | 0.110 (fast) | routed logic | flow | 195 s wall, 2 cores |
 | flow_route_violations | 0 | | 0 | routed logic | flow | 195 s wall, 2 cores |
-| power_up_outputs_vddd_first (own) | at most 0 us | 0 | 0 at every corner | extraction | supply_order (VDDD first) | about 100 s |
-| power_up_outputs (own) | at most 0 us | 0 | 0 at every corner, four sequences | extraction | supply_order | about 100 s |
-| power_up_ready (own) | at most 50 us | 0 to 20.6 | 22.0 (ss_hot, dip to 0.5 V) | extraction | supply_order | about 100 s |
+| power_up_outputs_vddd_first (own) | at most 0 us | 0 | 0 at every corner | extraction | supply_order (VDDD first) | about 75 s |
+| power_up_outputs (own) | at most 0 us | 0 | 0 at every corner, four sequences | extraction | supply_order | about 75 s |
+| power_up_ready (own) | at most 50 us | 0 to 20.6 | 22.0 (ss_hot, dip to 0.5 V) | extraction | supply_order | about 75 s |
 | pgood_vdd_on (own) | at most 2.6 V | 2.450 | 2.450 (ss_cold) | schematic | pgood | 27 s |
 | pgood_vdd_off (own) | at least 2.1 V | 2.299 | 2.298 (ff_hot) | schematic | pgood | 27 s |
 | pgood_hysteresis (own) | at least 50 mV | 151.1 | 149.2 (ff_hot) | schematic | pgood | 27 s |
 | pgood_window (own) | 3 to 7 % | 4.97 to 5.08 | 5.11 (ff_hot) | schematic | pgood | 27 s |
-| chatter (own) | at most 0 extra transitions | 0, both ranges | 0 at every corner, both ranges | extraction | chatter | 75 s |
+| chatter (own) | at most 0 extra transitions | 0, both ranges | 0 at every corner, both ranges | extraction | chatter | 82 s |
 | lfsr_bit_errors (stretch) | 0 errors | 0 | 0 at every corner, 0.8 and 1.2 light, both ranges | model and RTL | lfsr | 30 s |
 
 The drawn channel passes the kit's DRC with no error and matches its schematic in LVS
-(signoff/channel.toml). Its extraction puts 2.6 fF of wiring between IN and the TIA output
-and 1.1 fF between IN and the fast-range capacitor node, 24 fF on IN and 62 fF on the TIA
-output. Rows marked (own) belong to the project's configuration, not to the
+(signoff/channel.toml). Its extraction puts 3.2 fF of wiring between IN and the TIA output,
+34.9 fF on IN and 87.8 fF on the TIA output, and no coupling from IN to OUT or VDDD
+(doc/channel_layout.rst). Rows marked (own) belong to the project's configuration, not to the
 specification's lock. The planted faults are caught: fast_switch_tap (the fast-range
 switch on the wrong tap, in the schematic and the drawing alike) fails tia_bw_fast,
 startup_gate_vdd fails bias_startup, ladder_tap_high (VREF taken one ladder unit high)
-moves the model's duty cycle to 57.14 % at ss_hot and fails model_duty_window,
+moves the model's duty cycle to 57.13 % at ss_hot and fails model_duty_window,
 recurrence_tap (the logic's second recurrence tap one place off) fails logic_failures
-with 1878 failed checks, and comparator_inputs_swapped (the comparator's input stubs
-swapped in the channel layout) fails LVS.
+with 1878 failed checks, m1_gate_on_vddd (M1's output gate taking VDDD instead of READY)
+fails power_up_outputs_vddd_first with 2.7 to 8.7 us of false light at every corner, and
+comparator_inputs_swapped (the comparator's input stubs swapped in the channel layout)
+fails LVS.
 
 Outside CI, `make crossings` of 2026-12-24 met every row it carries at the eight
 crossings of process, supply, temperature and passives (worst spread 0.681 points at ss
 devices, bcs passives, 2.7 V and 125 C; least fast-range bandwidth 493.6 kHz at ff
 devices, wcs passives, 3.6 V and -40 C), and `make mismatch` of the same day gave a worst
 spread of 0.731 points over 100 samples (mean 0.193, sigma 0.153) in the fast range at
-0.8 light. Both are recorded in doc/crossings.rst. At the slow low-supply hot crossing
+0.8 light. Both are recorded in doc/crossings.rst, and both ran on the circuit before the
+power-up detector, the output gate and the redrawn channel; neither has been run since.
+At the slow low-supply hot crossing
 the comparator's input pair leaves saturation at its decision, which widens its
 hysteresis but misses no row (doc/crossings.rst, doc/design_review.rst).
 
@@ -209,7 +214,9 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. The table gives each bench's runs in one `make check` and its CPU time per run,
+time. `.ci/run` on a clean clone with an empty HOME of 2026-12-25 took 2145 s of wall
+time and 232.6 CPU-minutes of user time (1.7 more of system time), so it misses both
+limits. The table gives each bench's runs in one `make check` and its CPU time per run,
 measured on 2026-12-24 and 25 with `signoff sim` while 3 to 9 other ngspice runs shared
 the 8 cores; a run alone takes about a quarter less (a spread run at tt: 30 s alone, 40 s
 beside eight others).
@@ -228,11 +235,16 @@ beside eight others).
 | flow, logic | 1 each, plus logic for the fault recurrence_tap | 195 s wall on 2 cores, 64 s | about 9 |
 | layout, pytest, signoff/channel.toml | 1 each | | about 5 |
 
-The sum is about 220 CPU-minutes, over the 180 allowed. What the new power-up
-and chatter benches added (about 70 CPU-minutes) outweighs what was saved in the spread
-bench (one measured period instead of two, about 20 CPU-minutes), because every top run
-spends about 20 s of CPU on the unpowered start and the wait for READY, which no step
-limit shortens (doc/failures.rst).
+The table adds up to about 200 CPU-minutes; the rest of the 232.6 is the heavier sharing
+of the cores during CI.
+
+What the power-up and chatter benches added (about 45 CPU-minutes with their fault)
+outweighs what was saved in the spread bench (one measured period instead of two, about
+15 CPU-minutes). Every top run spends about 20 s of CPU on the unpowered start and the
+wait for READY, which no step limit shortens, and the tightest step control that the
+comparator edges allow (trtol 1; 2 saves a tenth, 3 stops with "timestep too small") sets
+the rest (doc/failures.rst). Meeting the budget needs a cheaper start of every top run
+or fewer devices per extracted channel, not a looser bench.
 
 ## Tools
 
