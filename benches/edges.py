@@ -277,7 +277,7 @@ def settle(columns, params, name):
     the earliest such edge over the channels."""
     vddd, period, reference, end = (need(params, key, "params") for key in ("vddd", "period", "t_ref", "t_end"))
     early, late = period / 40, period / 8
-    figures, notes = [], []
+    figures, notes, firsts = [], [], []
     for channel in CHANNELS:
         expected, actual = channel_edges(columns, channel, vddd)
         pairs, missed, extra = match(expected, actual, early, late)
@@ -287,10 +287,10 @@ def settle(columns, params, name):
         good = [out[0] for _, out in pairs if out[0] > last_fault]
         if not good:
             raise WaveformError(f"out_{channel}: no correct edge after the last wrong one at {last_fault:.4g} s")
+        firsts.append(min(good))
         figures.append((name, (min(good) - reference) * 1e6))
         notes.append(f"{channel} {len(pairs)} matched, {len(missed)} missed, {len(extra)} extra")
-    first_good = reference + min(value for _, value in figures) * 1e-6
-    return figures, notes, first_good
+    return figures, notes, min(firsts)
 
 
 def supply_current(columns, params):

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from edges import (CHANNELS, PATTERN_THRESHOLD, WaveformError, channel_edges, check_state,  # noqa: E402
-                   match, need, read_params, read_waveforms, window)
+from edges import (CHANNELS, PATTERN_THRESHOLD, READY_THRESHOLD, WaveformError, channel_edges,  # noqa: E402
+                   check_state, match, need, read_params, read_waveforms, window)
 
 # LEVELS AND ALLOWANCES
 # OUT and READY read high above half the VDDD level, as in output_edges. A diode is dark
@@ -79,7 +79,8 @@ def length(intervals):
 
 def ready_high(columns, params):
     """Intervals in which READY reads high."""
-    return above(columns["time"], need(columns, "ready", "waveforms"), 0.5 * need(params, "vddd", "params"))
+    return above(columns["time"], need(columns, "ready", "waveforms"),
+                 READY_THRESHOLD * need(params, "vddd", "params"))
 
 
 def false_lit(columns, params):

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "bandwidth.py"
+sys.path.insert(0, str(ROOT / "tests"))
+from script_figures import run_script  # noqa: E402
 T_STEP = 10e-6
 SAMPLE = 10e-9
 VREF, VTH = 0.9, 1.3
@@ -62,14 +63,7 @@ def write_record(folder, name, response, volts=STEP_VOLTS, columns=None, channel
 
 
 def run(folder, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--dir", str(folder), *options],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_script(SCRIPT, "--dir", folder, *options)
 
 
 # KNOWN RESPONSES

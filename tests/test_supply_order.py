@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "supply_order.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import supply_order  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+from script_figures import run_script  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 PERIOD = 40e-6
 VDDD = 1.2
@@ -66,14 +67,7 @@ def write_case(folder, outputs, ready, periods=5, supply=None, step=STEP, vth=1.
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--dir", str(folder)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_script(SCRIPT, "--dir", folder)
 
 
 def gated(start):
