@@ -229,7 +229,8 @@ they are built.
        to 22.0 us after the last supply or the dip's end, against 50 us); bench pgood,
        rows pgood_vdd_on, pgood_vdd_off, pgood_hysteresis and pgood_window; the planted
        fault m1_gate_on_vddd (one channel's gate input on VDDD instead of READY), which
-       power_up_outputs_vddd_first must catch.
+       power_up_outputs_vddd_first must catch (2.7 to 8.7 us of false light). Figures
+       from the signoff run of cuatrack of 2026-12-25.
    * - Q1
      - PGOOD alone still let "lit" through: at tt in the standard range after a 1 us ramp
        the references are within 5 % from 1.0 us, yet every TIA output sat at 3.28 V and
@@ -254,7 +255,7 @@ they are built.
        noise, on the extracted channel with the gated output. The stop did not recur
        (doc/failures.rst).
      - Row chatter (extra transitions at most 0) at every corner in both ranges: 0 in all
-       eight runs.
+       eight runs of the signoff run of cuatrack of 2026-12-25.
    * - Q3
      - The power-up bench and its fault did not fit the CI budget: five sequences with
        1.5 ms of top transient per corner, about 800 CPU s for four corners and the same

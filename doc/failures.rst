@@ -170,8 +170,8 @@ Power-up detector
   A voltage tolerance of 100 uV (``vntol=1e-4``) took case 1 from about 750 to 150 CPU
   seconds, but the 1 ms ramp still took over 12 minutes, because at low VDD the node rang
   by 0.2 mV. Fix: ``rshunt=1e12`` in the top configuration's options, 1 TOhm from every
-  node, internal ones too, to ground. Case 1 at ff_hot took 42 s and the first 200 us of
-  the slow ramp 6 s instead of 51 s, at 3.1 to 3.3 iterations a step as at tt. The duty
+  node, internal ones too, to ground. In reruns of the sign-off's decks on 2026-12-25, case
+  1 at ff_hot took 42 s and the first 200 us of the slow ramp 6 s instead of 51 s, at 3.1 to 3.3 iterations a step as at tt. The duty
   cycles of spread runs moved by 0.003 points at most (tt and ff_hot), and the
   supply_order figures of case 1 at ff_hot not at all.
 * **vntol=1e-4 stopped the chatter bench.** With the looser voltage tolerance, the chatter
