@@ -106,6 +106,8 @@ ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figu
 from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `signoff run`
 on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
 caught) after 497 passing tests, and exited 0 in 2143 s wall for `make check` on 8 cores.
+A second clean-clone `.ci/run` of the same day, after a tidy-up of the measurement code,
+gave the same figures in every row (values.csv identical) in 1832 s.
 CPU time is per run of the bench at tt. The rows marked "2026-12-24" in that column come
 from `make times` of that day (user time including signoff's own overhead, before the
 power-up detector and READY were added); the others were taken on 2026-12-24 and 25 with
@@ -214,9 +216,10 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. `.ci/run` on a clean clone with an empty HOME of 2026-12-25 took 2145 s of wall
-time and 232.6 CPU-minutes of user time (1.7 more of system time), so it misses both
-limits. The table gives each bench's runs in one `make check` and its CPU time per run,
+time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25, took 1834 s
+of wall time and 197.3 CPU-minutes of user time (1.5 more of system time), so it misses
+both limits. The run before it took 2145 s and 232.6 CPU-minutes while other simulations
+of ours shared the machine. The table gives each bench's runs in one `make check` and its CPU time per run,
 measured on 2026-12-24 and 25 with `signoff sim` while 3 to 9 other ngspice runs shared
 the 8 cores; a run alone takes about a quarter less (a spread run at tt: 30 s alone, 40 s
 beside eight others).
@@ -235,8 +238,7 @@ beside eight others).
 | flow, logic | 1 each, plus logic for the fault recurrence_tap | 195 s wall on 2 cores, 64 s | about 9 |
 | layout, pytest, signoff/channel.toml | 1 each | | about 5 |
 
-The table adds up to about 200 CPU-minutes; the rest of the 232.6 is the heavier sharing
-of the cores during CI.
+The table adds up to about 200 CPU-minutes, close to the last run's 197.3.
 
 What the power-up and chatter benches added (about 45 CPU-minutes with their fault)
 outweighs what was saved in the spread bench (one measured period instead of two, about
