@@ -6,7 +6,7 @@ BENCHES := cuatrack:spread cuatrack:tia_ac cuatrack:tia_loop cuatrack:buf_loop c
     cuatrack:supply_order cuatrack:pgood cuatrack:chatter \
     channel:channel_ac
 
-.PHONY: setup areas layout main times mismatch crossings plots tables test signoff check
+.PHONY: setup areas nodesets layout main times mismatch crossings plots tables test signoff check
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,6 +14,15 @@ setup:
 # AREA COMPENSATION
 areas:
 	$(PYTHON) photodiodes/areas.py photodiodes/geometry.toml
+
+# NEWTON'S START FOR THE POWERED TOP
+# The powered benches start from the operating point with benches/lib/nodesets.sp as hints.
+# Run again after the channel or a shared block changes its labelled nodes.
+nodesets:
+	signoff sim signoff/cuatrack.toml start_state --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	    --at fast=0,1 -j 8 --out build/nodesets
+	$(PYTHON) benches/nodesets.py build/nodesets/spec/start_state > benches/lib/nodesets.sp.new
+	mv benches/lib/nodesets.sp.new benches/lib/nodesets.sp
 
 # CHANNEL LAYOUT
 # Magic reopens a saved cell instead of drawing it again, so the old views go first.

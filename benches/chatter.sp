@@ -5,7 +5,6 @@
 .param rate={1k*(1 + 3*fastrange)}
 .param ipk={0.8u*(1 + 3*fastrange)}
 .param period={1/rate}
-.param ramp=1u
 .csparam period={period}
 .csparam lights_on={lights_on}
 .csparam noise_step={noise_step}
@@ -16,12 +15,14 @@
 .csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
-* Unpowered start as in every top bench: all sources ramp from zero and the run uses uic.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
-vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fastrange})
+* The run starts from the operating point, powered and dark; benches/lib/nodesets.sp starts
+* Newton near it. Power-up is the startup and supply_order benches' business.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbg bgsrc 0 1.2
+vrange rangesrc 0 {vdd*fastrange}
 bdark darkunit 0 v = dark(1)
+.include benches/lib/nodesets.sp
 
 * DIODES
 * All three channels share one pattern, so their decisions fall together and each one's
@@ -45,7 +46,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 * both edges of one period, and a little after the falling one
 let tstop = lights_on + 0.75*period + 10u
 let tmax = noise_step
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop 0 $&tmax
 
 let light_m1 = v(p)
 let light_m2 = v(p)

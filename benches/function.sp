@@ -8,7 +8,6 @@
 .param rate={25k*(1 + 3*fast)}
 .param ipk={0.8u*(1 + 3*fast)}
 .param element={1/rate}
-.param ramp=1u
 .param lights_on=30u
 .csparam element={element}
 .csparam lights_on={lights_on}
@@ -23,18 +22,20 @@
 .param code=54585
 
 * SUPPLIES AND PINS
-* Every source starts at zero and the run starts with every node at 0 V (uic), which is
-* the unpowered circuit, so no operating point is solved. The sources then ramp up.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
-vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+* The run starts from the operating point, powered and dark; benches/lib/nodesets.sp starts
+* Newton near it. Power-up is the startup and supply_order benches' business.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbg bgsrc 0 1.2
+vrange rangesrc 0 {vdd*fast}
 bdark darkunit 0 v = dark(1)
+.include benches/lib/nodesets.sp
 
 * DIODES
 * M2 runs half an element behind M1. INC rises at the centre of each M1 element and
-* falls at the centre of each M2 element. The patterns start 29 us after the ramp, which
-* leaves room for a READY of 25 us at the slowest corner.
+* falls at the centre of each M2 element. The patterns start at 30 us: READY is high from
+* the operating point, and the wait still leaves room for a READY of 25 us should the
+* operating point fall back to ngspice's transient start with the timer empty.
 xpatm1 pm1 codepattern rate={rate} delay={lights_on} code={code}
 xpatm2 pm2 codepattern rate={rate} delay={lights_on + element/2} code={code}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + 0.375*element}
@@ -53,7 +54,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save v(pm1) v(pm2) v(pinc) v(out_m1) v(out_m2) v(out_inc)
 let tstop = lights_on + 18*element
 let tmax = element/400
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop 0 $&tmax
 
 * WAVEFORMS FOR THE EDGE CHECK
 * benches/edges.py checks the state before the lights come on, then matches every

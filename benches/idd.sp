@@ -8,7 +8,6 @@
 .param rate={25k*(1 + 3*fast)}
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
-.param ramp=1u
 .param lights_on=30u
 .csparam period={period}
 .csparam lights_on={lights_on}
@@ -19,16 +18,18 @@
 .csparam vddd={vddd}
 
 * SUPPLIES AND PINS
-* Every source starts at zero and the run starts with every node at 0 V (uic), which is
-* the unpowered circuit, so no operating point is solved. The sources then ramp up.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
-vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+* The run starts from the operating point, powered and dark; benches/lib/nodesets.sp starts
+* Newton near it. Power-up is the startup and supply_order benches' business.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbg bgsrc 0 1.2
+vrange rangesrc 0 {vdd*fast}
 bdark darkunit 0 v = dark(1)
+.include benches/lib/nodesets.sp
 
 * DIODES
-* The lights wait for READY, 29 us after the ramp, so that every output toggles over the
+* The lights come on at 30 us, which leaves room for a READY of 25 us should the operating
+* point fall back to ngspice's transient start, so that every output toggles over the
 * average.
 xpattern p clockpattern rate={rate} delay={lights_on}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + period/4}
@@ -47,7 +48,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save i(vdd) i(vddd) i(vrange) v(p) v(pinc)
 let tstop = lights_on + 3*period
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop 0 $&tmax
 
 * WAVEFORMS FOR THE STATE CHECK AND THE AVERAGE
 * benches/edges.py averages over the last two periods. The RANGE driver's current feeds

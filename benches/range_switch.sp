@@ -7,7 +7,6 @@
 
 .param rate=25k
 .param period={1/rate}
-.param ramp=1u
 .param lights_on=10u
 .param switch={lights_on + 1.3*period}
 .csparam period={period}
@@ -22,12 +21,13 @@
 * SUPPLIES AND PINS
 * RANGE moves to the fast range while the lit pattern runs, and the LED current rises
 * fourfold with it, so the swing stays 0.8 V.
-* Every source starts at zero and the run starts with every node at 0 V (uic), which is
-* the unpowered circuit, so no operating point is solved. The sources then ramp up.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
+* The run starts from the operating point, powered and dark; benches/lib/nodesets.sp starts
+* Newton near it. Power-up is the startup and supply_order benches' business.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbg bgsrc 0 1.2
 bdark darkunit 0 v = dark(1)
+.include benches/lib/nodesets.sp
 vrange rangesrc 0 pwl(0 0 {switch} 0 {switch + 10n} {vdd})
 vlight scale 0 pwl(0 1 {switch} 1 {switch + 10n} 4)
 
@@ -51,7 +51,7 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 save v(p) v(pinc) v(out_m1) v(out_m2) v(out_inc)
 let tstop = switch + 2.5*period
 let tmax = period/400
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop 0 $&tmax
 
 * WAVEFORMS FOR THE EDGE CHECK
 let light_m1 = v(p)

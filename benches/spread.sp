@@ -8,7 +8,6 @@
 .param rate={25k*(1 + 3*fast)}
 .param ipk={0.8u*(1 + 3*fast)}
 .param period={1/rate}
-.param ramp=1u
 .param lights_on=30u
 .csparam period={period}
 .csparam lights_on={lights_on}
@@ -20,18 +19,20 @@
 .csparam a_inc={a_inc}
 
 * SUPPLIES AND PINS
-* Every source starts at zero and the run starts with every node at 0 V (uic), which is
-* the unpowered circuit, so no operating point is solved. The sources then ramp up.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-vbg bgsrc 0 pwl(0 0 {ramp} 1.2)
-vrange rangesrc 0 pwl(0 0 {ramp} {vdd*fast})
+* The run starts from the operating point, powered and dark; benches/lib/nodesets.sp starts
+* Newton near it. Power-up is the startup and supply_order benches' business.
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbg bgsrc 0 1.2
+vrange rangesrc 0 {vdd*fast}
+.include benches/lib/nodesets.sp
 bdark darkunit 0 v = dark(1)
 
 * DIODES
-* M1 sits at the nearest position and M2 at the farthest, on the same pattern. The lights
-* stay off until 29 us after the ramp, which leaves room for a READY of 25 us at the slowest
-* corner, because every output is held low until READY rises.
+* M1 sits at the nearest position and M2 at the farthest, on the same pattern. From the
+* operating point READY is high at once; the lights stay off for 30 us all the same, so that
+* a run whose operating point fell back to ngspice's transient start (READY low, the timer
+* empty) still sees READY by then. The dark wait costs a few hundred steps.
 xpattern p clockpattern rate={rate} delay={lights_on}
 xpatinc pinc clockpattern rate={rate} delay={lights_on + period/4}
 xd1 pd_m1 0 p pd a={a_nearest} k={k_nearest} ipk={ipk} light={light}
@@ -53,13 +54,13 @@ save @n.xsystem.xdut.xbias.xo3.nsg13_hv_pmos[ids] @n.xsystem.xdut.xbias.xo4.nsg1
 * 1.375 periods after lights_on, and the output follows within 0.2 periods at every corner.
 let tstop = lights_on + 1.6*period
 let tmax = period/100
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tmax $&tstop 0 $&tmax
 
 * WAVEFORMS FOR THE STATE CHECK AND THE DUTY MEASUREMENT
 * benches/edges.py checks the state as the lights come on, then measures the first lit
-* period from rising edge to rising edge, with READY high throughout. The dark wait for
-* READY settles the TIAs and references, so no lit period is spent on settling, and the
-* pattern has no noise, so a second period would give the same duty cycle.
+* period from rising edge to rising edge, with READY high throughout. The run starts from
+* the settled dark state, so no lit period is spent on settling, and the pattern has no
+* noise, so a second period would give the same duty cycle.
 let light_m1 = v(p)*light
 let light_m2 = v(p)*light
 let light_inc = v(pinc)*light

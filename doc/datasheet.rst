@@ -321,10 +321,11 @@ Integration notes
 * VBG is the chip's 1.2 V reference. VREF and VTH follow it as 9/12 and 13/12 of VBG.
 * In a larger deck, start the IP unpowered: VDD, VDDD, VBG and RANGE as PWL sources from
   0 V at time zero to their values in 1 us or more, a transient with ``uic``, and the
-  options ``method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu``. ngspice finds no DC
-  operating point of the whole IP, because each comparator's hysteresis latch sits on its
-  TIA output. Use an output only once READY is high (up to 23 us after the ramp). KLU is
-  not for ``.noise``.
+  options ``method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu``. From 0 V ngspice finds no
+  DC operating point of the whole IP, because each comparator's hysteresis latch sits on
+  its TIA output; with the hints of ``benches/lib/nodesets.sp`` (our harness's node names,
+  each as a + b*VDD) Newton finds it, as the project's powered benches do. Use an output
+  only once READY is high (up to 23 us after the ramp). KLU is not for ``.noise``.
 * Wait for READY after power-up and after any VDD dip; the outputs are held low before.
 * For small-signal figures, use a small current step on the diode node and the step
   response, or nodesets from the dark state of a transient, as the model bench does.
