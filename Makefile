@@ -88,6 +88,7 @@ crossings:
 	    --samples 0 -j 5 --out build/crossings/benches || status=1; \
 	signoff sim benches/crossings.toml function --corner $(CROSSINGS_WORST) \
 	    --samples 0 -j 2 --out build/crossings/function || status=1; \
+	$(PYTHON) doc/scripts/tables.py crossings --out doc/generated/crossings.rst || status=1; \
 	exit $$status
 
 # DATASHEET PLOTS AND TABLES

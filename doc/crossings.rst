@@ -65,72 +65,29 @@ The whole set is one command, which needs the drawn channel (``make layout``) fi
 
 It runs ``signoff sim benches/crossings.toml tia_ac tia_loop buf_loop bias_start spread
 --samples 0 -j 5`` and then the function bench at the worst crossing, ss_bcs_2v7_hot.
-The run of 2026-12-24 that made every figure below took 429 s wall and 1823 s of CPU on
-five cores, with the KLU solver and with every top bench starting from the unpowered
-circuit, as in sign-off. A first pass with the default solver took about 470 s for each
-cold spread run on the extraction and was stopped; its figures agreed with these where
-both exist and are not used here.
+The run of 2026-12-25 that made every figure below took 453 s wall and 1723 s of CPU,
+on the circuit with the power-good detector, READY and the gated output stage, and the
+channel as drawn for the row of three. The spread and function benches start from the
+operating point with the hints of ``benches/lib/nodesets.sp``, as in sign-off. Those
+hints are fitted at the four locked corners; at the 3.6 V cold crossings and at
+ss_bcs_2v7_hot, Newton, gmin stepping and source stepping all failed and ngspice's
+transient fallback found the operating point (READY low, the timer empty). READY then
+rose before the lights came on at 30 us, and each run's state check passed. The
+2026-12-24 run on the circuit before the detector (429 s wall, 1823 s of CPU, every top
+bench starting unpowered) gave the same bandwidths within 1 kHz, phase margins within 0.1 degree, spreads within
+0.003 points and bias errors under 0.002 % in both, and is not used here.
 
 Results
 -------
 
-Every figure printed by the tia_ac, tia_loop, buf_loop and bias_start benches is listed
-below. The TIA phase margins are in the order standard nearest, standard farthest, fast
+The TIA phase margins are in the order standard nearest, standard farthest, fast
 nearest, fast farthest. The bias error is the same to two digits after a 1 us and a
-1 ms ramp, and IB is the bias output current 20 us after the ramp.
+1 ms ramp, and IB is the bias output current 20 us after the 1 us ramp. The spread bench
+prints each channel's duty cycle and the spread between the nearest (M1) and farthest
+(M2) diodes. ``make crossings`` ends by writing these tables from the run's folders
+(doc/scripts/tables.py).
 
-===============  ============  =============  =========================  ===============  ===================  ===================  =======
-Crossing         BW std (kHz)  BW fast (kHz)  TIA PM (deg)               Buffer PM (deg)  Bias error 1 us (%)  Bias error 1 ms (%)  IB (uA)
-===============  ============  =============  =========================  ===============  ===================  ===================  =======
-ff_2v7_hot       333.0         568.7          77.6 / 74.0 / 78.6 / 76.1  68.9             3.3e-05              3.3e-05              6.08
-ss_3v6_cold      343.1         594.9          78.5 / 75.1 / 79.2 / 76.8  71.7             1.3e-04              1.3e-04              4.50
-ss_bcs_2v7_hot   412.5         695.0          76.8 / 73.0 / 78.0 / 75.4  66.0             7.8e-05              7.8e-05              7.72
-ff_wcs_3v6_cold  280.5         493.6          79.4 / 76.3 / 80.0 / 77.6  72.9             1.0e-03              1.0e-03              3.66
-sf_2v7_hot       332.8         568.9          77.9 / 74.4 / 78.8 / 76.3  68.8             1.6e-05              1.6e-05              6.37
-sf_3v6_cold      342.9         595.9          78.7 / 75.4 / 79.4 / 76.9  72.3             4.7e-04              4.7e-04              4.44
-fs_2v7_hot       332.9         567.4          77.5 / 73.9 / 78.5 / 76.0  67.8             1.5e-04              1.5e-04              6.17
-fs_3v6_cold      343.3         594.5          78.3 / 74.9 / 79.1 / 76.7  71.5             1.2e-03              1.2e-03              4.31
-===============  ============  =============  =========================  ===============  ===================  ===================  =======
-
-The spread bench prints each channel's duty cycle and the spread between the nearest
-(M1) and farthest (M2) diodes.
-
-===============  ========  =====  =======  =======  =======  ===============
-Crossing         Range     Light  M1 (%)   M2 (%)   INC (%)  Spread (points)
-===============  ========  =====  =======  =======  =======  ===============
-ff_2v7_hot       standard  0.8    47.76    48.40    48.22    0.644
-ff_2v7_hot       standard  1.2    53.90    54.33    54.21    0.424
-ff_2v7_hot       fast      0.8    46.14    46.34    46.28    0.193
-ff_2v7_hot       fast      1.2    53.02    53.11    53.08    0.084
-ss_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
-ss_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
-ss_3v6_cold      fast      0.8    45.04    45.07    45.06    0.032
-ss_3v6_cold      fast      1.2    52.30    52.28    52.29    0.017
-ss_bcs_2v7_hot   standard  0.8    44.90    45.58    45.39    0.681
-ss_bcs_2v7_hot   standard  1.2    52.04    52.46    52.34    0.423
-ss_bcs_2v7_hot   fast      0.8    43.02    43.24    43.18    0.223
-ss_bcs_2v7_hot   fast      1.2    50.99    51.08    51.06    0.093
-ff_wcs_3v6_cold  standard  0.8    47.43    47.43    47.43    0.008
-ff_wcs_3v6_cold  standard  1.2    53.71    53.70    53.70    0.012
-ff_wcs_3v6_cold  fast      0.8    46.96    46.98    46.98    0.020
-ff_wcs_3v6_cold  fast      1.2    53.68    53.65    53.66    0.030
-sf_2v7_hot       standard  0.8    47.75    48.39    48.21    0.644
-sf_2v7_hot       standard  1.2    53.90    54.32    54.20    0.424
-sf_2v7_hot       fast      0.8    46.16    46.35    46.30    0.193
-sf_2v7_hot       fast      1.2    53.04    53.12    53.10    0.084
-sf_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
-sf_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
-sf_3v6_cold      fast      0.8    45.04    45.07    45.06    0.031
-sf_3v6_cold      fast      1.2    52.30    52.29    52.29    0.017
-fs_2v7_hot       standard  0.8    47.72    48.36    48.18    0.644
-fs_2v7_hot       standard  1.2    53.87    54.30    54.18    0.423
-fs_2v7_hot       fast      0.8    46.08    46.27    46.22    0.193
-fs_2v7_hot       fast      1.2    52.98    53.06    53.04    0.083
-fs_3v6_cold      standard  0.8    45.54    45.55    45.55    0.011
-fs_3v6_cold      standard  1.2    52.43    52.43    52.43    0.006
-fs_3v6_cold      fast      0.8    45.03    45.06    45.05    0.032
-fs_3v6_cold      fast      1.2    52.29    52.28    52.28    0.017
-===============  ========  =====  =======  =======  =======  ===============
+.. include:: generated/crossings.rst
 
 Every row carried at the crossings is met.
 
@@ -144,19 +101,19 @@ Every row carried at the crossings is met.
      - Margin
    * - duty_spread
      - at most 2 points
-     - 0.681
+     - 0.679
      - ss_bcs_2v7_hot, standard, 0.8 light
      - 1.32 points
    * - tia_bw_std
      - at least 150 kHz
-     - 280.5
+     - 281.3
      - ff_wcs_3v6_cold
-     - 130.5 kHz
+     - 131.3 kHz
    * - tia_bw_fast
      - at least 400 kHz
-     - 493.6
+     - 494.2
      - ff_wcs_3v6_cold
-     - 93.6 kHz
+     - 94.2 kHz
    * - tia_pm
      - at least 55 deg
      - 73.0
@@ -169,8 +126,8 @@ Every row carried at the crossings is met.
      - 11.0 deg
    * - bias_startup
      - at most 5 %
-     - 0.0012
-     - fs_3v6_cold, 1 us ramp
+     - 0.0013
+     - fs_3v6_cold
      - 5.0 %
    * - function
      - 0 errors
@@ -179,14 +136,14 @@ Every row carried at the crossings is met.
      - met
 
 The top benches simulate the extracted channel; signoff labels their rows "met on the
-schematic" because bias, refbuf and ladder are not drawn. The buffer's 66.0 degrees at
-ss_bcs_2v7_hot is below the worst of the locked corners (68.1 degrees at ff_hot), and the
-TIA's 73.0 degrees is just below its 73.2. Both loop benches simulate schematics.
+schematic" because bias, refbuf, ladder and pgood are not drawn. The buffer's 66.0 degrees
+at ss_bcs_2v7_hot is below the worst of the locked corners (68.1 degrees at ff_hot), and
+the TIA's 73.0 degrees is just below its 73.2. Both loop benches simulate schematics.
 
 We ran the function bench at ss_bcs_2v7_hot because that crossing has the largest spread
 (0.68 points), the lowest duty cycles, the least TIA and buffer phase margins, and the
 comparator input pair in triode at its decision. The lowest bandwidth is at
-ff_wcs_3v6_cold, but 280 kHz is still eleven times the 25 kHz pattern rate and its spread
+ff_wcs_3v6_cold, but 281 kHz is still eleven times the 25 kHz pattern rate and its spread
 is 0.03 points at most. In both ranges the whole circuit read every edge with no missed
 and no extra edge, so the figure is 0 errors.
 
@@ -195,10 +152,12 @@ temperature (within 0.1 duty points, 1.5 kHz and 1.1 degrees), because the duty 
 bandwidth follow the feedback resistor, the dark current and the references rather than
 the device skew. The spread is largest hot and at 0.8 light in the standard range, where
 the farthest diode's dark current is largest against the photocurrent. The passives set
-the spread of bandwidth, from 280 kHz with wcs rppd and MIM to 412 kHz with bcs. The duty
-cycles at 0.8 light fall to 43.0 % at ss_bcs_2v7_hot in the fast range. The 44 to 56 %
+the spread of bandwidth, from 281 kHz with wcs rppd and MIM to 413 kHz with bcs. The duty
+cycles at 0.8 light fall to 43.1 % at ss_bcs_2v7_hot in the fast range. The 44 to 56 %
 row is stated at nominal light only, and light 1.0 was not run at the crossings, so
 duty_nominal is not judged here.
+
+The power-up rows (supply_order), chatter and the model were not run at the crossings.
 
 Operating point at the low-supply hot crossings
 ------------------------------------------------
@@ -322,25 +281,32 @@ bench at nominal light, nor function at any crossing but ss_bcs_2v7_hot.
 Mismatch
 --------
 
-The sign-off's mismatch row draws 20 samples at each light and range. Its worst sample
-came at the typical corner in the fast range at 0.8 light (0.46 points, sample 1), so we
-ran that condition over 100 fixed-seed samples on the extracted channel::
+The sign-off's mismatch row draws 20 samples at each light and range. On the first
+drawing its worst sample came at the typical corner in the fast range at 0.8 light, so
+``make mismatch`` runs that condition over 100 fixed-seed samples on the extracted
+channel::
 
     make mismatch
 
 which runs ``signoff sim signoff/cuatrack.toml spread --corner tt --samples 100
 --at light=0.8 --at fast=1`` and summarises the row with ``benches/mismatch.py``. The run
-of 2026-12-24 took 472 s wall and 3604 s of CPU on eight cores.
+of 2026-12-25, on the present circuit (detector, READY, gated output, the channel drawn
+for the row of three) and with the spread bench starting from the operating point, took
+289 s wall and 2098 s of CPU on eight cores. In 6 of the 100 samples Newton needed gmin
+or source stepping, which converged; no run fell back to the transient start.
 
 ==================  ==========
 Figure              Points
 ==================  ==========
-worst (sample 31)   0.731
-mean                0.193
-sigma               0.153
+worst (sample 76)   0.699
+mean                0.197
+sigma               0.152
 samples             100
 ==================  ==========
 
-The limit is 3 points in the worst sample, so the worst of 100 leaves 2.27 points. The
-same condition without mismatch gives 0.031 points, so the spread here is almost all
-offset of the OTA and comparator pairs.
+The limit is 3 points in the worst sample, so the worst of 100 leaves 2.30 points. The
+same condition without mismatch gives 0.033 points, so the spread here is almost all
+offset of the OTA and comparator pairs. The run of 2026-12-24 on the first drawing gave
+0.731 (sample 31), mean 0.193 and sigma 0.153. In the last sign-off the worst of the
+20-sample row came in the standard range at 0.8 light (0.592 points, sample 10), which
+``make mismatch MISMATCH_FAST=0`` would run; it has not been run over 100 samples.

@@ -196,18 +196,17 @@ Crossings and mismatch
 ----------------------
 
 The locked corners pair the low supply with slow devices and the high supply with fast
-ones. ``make crossings`` of 2026-12-24 ran the eight other crossings of process, supply,
-temperature and passives on the circuit before the power-up detector, the output gate and
-the redrawn channel were added (doc/crossings.rst; not run again since), with fixed seeds and
-the specification's limits. Every row they carry was met. The worst spread was 0.681
-points (ss devices, bcs passives, 2.7 V, 125 C), the least fast-range bandwidth 493.6 kHz
+ones. ``make crossings`` of 2026-12-25 ran the eight other crossings of process, supply,
+temperature and passives on the present circuit (doc/crossings.rst), with fixed seeds and
+the specification's limits. Every row they carry was met. The worst spread was 0.679
+points (ss devices, bcs passives, 2.7 V, 125 C), the least fast-range bandwidth 494.2 kHz
 (ff devices, wcs passives, 3.6 V, -40 C), and the least buffer phase margin 66.0 degrees.
 At the slow, low-supply, hot crossing the comparator's input pair leaves saturation at its
 decision, so its hysteresis grows to about 93 mV, which moves every channel's duty cycle
-alike. ``make mismatch`` of the same day ran 100 fixed-seed samples of the spread bench on
-the extraction (of the first drawing) in the fast range at 0.8 light (where the 20-sample
-row came out worst then): worst 0.731 points (sample 31), mean 0.193, sigma 0.153, against
-the 3-point limit. It has not been run on the present circuit.
+alike. The power-up, chatter and model benches were not run at the crossings. ``make
+mismatch`` of the same day ran 100 fixed-seed samples of the spread bench on the
+extraction in the fast range at 0.8 light: worst 0.699 points (sample 76), mean 0.197,
+sigma 0.152, against the 3-point limit.
 
 Channel model
 -------------

@@ -556,3 +556,43 @@ def test_garbled_model_file_fails(tmp_path):
     (folder / "tt_fast_0_light_1.0" / "model_parameters.json").write_text("{corner")
     with pytest.raises(RunError, match="not the model bench"):
         tables.model_table(folder, ["tt"])
+
+
+# CROSSINGS TABLES
+
+def crossing_runs(root, margins=4, duties=3):
+    """One made-up crossing, named x, with every log that the crossings tables read."""
+    def log(path, text):
+        path.mkdir(parents=True, exist_ok=True)
+        (path / ("post.log" if path.parent.name in ("tia_ac", "spread") else "run.log")).write_text(text)
+    log(root / "tia_ac" / "x", "bw_std_khz = 340.6\nbw_fast_khz = 586.0\n")
+    log(root / "tia_loop" / "x", "".join(f"pm_deg = {70 + index}\n" for index in range(margins)))
+    log(root / "buf_loop" / "x", "pm_deg = 70.5\n")
+    for ramp in (1, 1000):
+        log(root / "bias_start" / f"x_ramp_us_{ramp}", "ramp1               =  5.000e-06\nerr_pct = 1.0E-03\n")
+    for fast in (0, 1):
+        for light in ("0.8", "1.2"):
+            log(root / "spread" / f"x_fast_{fast}_light_{light}",
+                "".join(f"duty_pct = {45 + index}\n" for index in range(duties)) + "spread_pts = 0.25\n")
+    (root / "spread" / "x_fast_0_light_0.8" / "run.log").write_text("")
+
+
+def test_crossings_tables_read_every_bench(tmp_path):
+    crossing_runs(tmp_path)
+    text = tables.crossings_tables(tmp_path, ["x"])
+    assert "340.6" in text and "586.0" in text and "70.0 / 71.0 / 72.0 / 73.0" in text
+    assert "5.00" in text and "1.0e-03" in text
+    assert text.count("     - 0.250") == 4
+
+
+@pytest.mark.parametrize("broken", [{"margins": 3}, {"duties": 2}])
+def test_crossings_tables_refuse_a_short_log(tmp_path, broken):
+    crossing_runs(tmp_path, **broken)
+    with pytest.raises(tables.RunError):
+        tables.crossings_tables(tmp_path, ["x"])
+
+
+def test_crossings_tables_refuse_a_missing_crossing(tmp_path):
+    crossing_runs(tmp_path)
+    with pytest.raises(tables.RunError, match="no run folder"):
+        tables.crossings_tables(tmp_path, ["x", "y"])

@@ -342,9 +342,67 @@ def blocks_table(folder, values_path):
     return list_table(title, ["Block", "Supply", "Standard range", "Fast range"], rows)
 
 
+# SUPPLY AND TEMPERATURE CROSSINGS (make crossings)
+MEASURE = re.compile(r"^(ramp1)\s+=\s+(\S+)")
+
+
+def crossing_folder(folder, crossing, suffix=""):
+    path = Path(folder) / f"{crossing}{suffix}"
+    if not path.is_dir():
+        raise RunError(f"{path}: no run folder")
+    return path
+
+
+def bias_current(log):
+    for line in Path(log).read_text().splitlines():
+        found = MEASURE.match(line.strip())
+        if found:
+            return float(found.group(2))
+    raise RunError(f"{log}: no ramp1 measure")
+
+
+def crossings_tables(folder, crossings):
+    folder = Path(folder)
+    blocks, spreads = [], []
+    for crossing in crossings:
+        ac = crossing_folder(folder / "tia_ac", crossing) / "post.log"
+        loop = crossing_folder(folder / "tia_loop", crossing) / "run.log"
+        buffer = crossing_folder(folder / "buf_loop", crossing) / "run.log"
+        fast_ramp = crossing_folder(folder / "bias_start", crossing, "_ramp_us_1") / "run.log"
+        slow_ramp = crossing_folder(folder / "bias_start", crossing, "_ramp_us_1000") / "run.log"
+        ac_figures = read_figures(ac)
+        margins = [value for key, value in read_figures(loop) if key == "pm_deg"]
+        if len(margins) != 4:
+            raise RunError(f"{loop}: {len(margins)} phase margins where four were expected")
+        blocks.append([crossing,
+                       number(figure(ac_figures, "bw_std_khz", ac), ".1f"),
+                       number(figure(ac_figures, "bw_fast_khz", ac), ".1f"),
+                       " / ".join(number(value, ".1f") for value in margins),
+                       number(figure(read_figures(buffer), "pm_deg", buffer), ".1f"),
+                       number(figure(read_figures(fast_ramp), "err_pct", fast_ramp), ".1e"),
+                       number(figure(read_figures(slow_ramp), "err_pct", slow_ramp), ".1e"),
+                       number(bias_current(fast_ramp) * 1e6, ".2f")])
+        for fast, title in ((0, "standard"), (1, "fast")):
+            for light in ("0.8", "1.2"):
+                log = crossing_folder(folder / "spread", crossing, f"_fast_{fast}_light_{light}") / "post.log"
+                figures = read_figures(log)
+                duties = [value for key, value in figures if key == "duty_pct"]
+                if len(duties) != 3:
+                    raise RunError(f"{log}: {len(duties)} duty cycles where three were expected")
+                spreads.append([crossing, title, light, *(number(value, ".2f") for value in duties),
+                                number(figure(figures, "spread_pts", log), ".3f")])
+    label = bench_label(folder / "spread")
+    first = list_table(f"TIA, buffer and bias at the crossings, from the {label}",
+                       ["Crossing", "BW std (kHz)", "BW fast (kHz)", "TIA PM (deg)", "Buffer PM (deg)",
+                        "Bias error 1 us (%)", "Bias error 1 ms (%)", "IB (uA)"], blocks)
+    second = list_table(f"Duty cycles and spread at the crossings, from the {label}",
+                        ["Crossing", "Range", "Light", "M1 (%)", "M2 (%)", "INC (%)", "Spread (points)"], spreads)
+    return first + "\n" + second
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reStructuredText tables for the datasheet")
-    parser.add_argument("table", choices=["areas", "spec", "noise", "blocks", "model"])
+    parser.add_argument("table", choices=["areas", "spec", "noise", "blocks", "model", "crossings"])
     parser.add_argument("--out", required=True)
     parser.add_argument("--areas", default="photodiodes/areas.csv")
     parser.add_argument("--configs", nargs="+", default=None,
@@ -359,6 +417,8 @@ def main(argv=None):
                         help="folder of the model bench's run folders")
     parser.add_argument("--idd", default="build/signoff/cuatrack/spec/values.csv",
                         help="values.csv of the sign-off run that holds the idd bench")
+    parser.add_argument("--crossings", default="build/crossings/benches/spec",
+                        help="the spec folder of make crossings")
     args = parser.parse_args(argv)
     try:
         if args.table == "areas":
@@ -372,6 +432,9 @@ def main(argv=None):
         elif args.table == "noise":
             corners = corner_names(load_configuration(args.config))
             write(args.out, args.noise, noise_table(args.noise, corners))
+        elif args.table == "crossings":
+            crossings = corner_names(load_configuration("benches/crossings.toml"))
+            write(args.out, f"benches/crossings.toml and {args.crossings}", crossings_tables(args.crossings, crossings))
         elif args.table == "model":
             corners = corner_names(load_configuration(args.config))
             write(args.out, args.model, model_table(args.model, corners))

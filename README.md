@@ -170,13 +170,13 @@ fails power_up_outputs_vddd_first with 2.7 to 8.7 us of false light at every cor
 comparator_inputs_swapped (the comparator's input stubs swapped in the channel layout)
 fails LVS.
 
-Outside CI, `make crossings` of 2026-12-24 met every row it carries at the eight
-crossings of process, supply, temperature and passives (worst spread 0.681 points at ss
-devices, bcs passives, 2.7 V and 125 C; least fast-range bandwidth 493.6 kHz at ff
+Outside CI, `make crossings` of 2026-12-25 met every row it carries at the eight
+crossings of process, supply, temperature and passives (worst spread 0.679 points at ss
+devices, bcs passives, 2.7 V and 125 C; least fast-range bandwidth 494.2 kHz at ff
 devices, wcs passives, 3.6 V and -40 C), and `make mismatch` of the same day gave a worst
-spread of 0.731 points over 100 samples (mean 0.193, sigma 0.153) in the fast range at
-0.8 light. Both are recorded in doc/crossings.rst, and both ran on the circuit before the
-power-up detector, the output gate and the redrawn channel; neither has been run since.
+spread of 0.699 points over 100 samples (mean 0.197, sigma 0.152) in the fast range at
+0.8 light. Both ran on the present circuit and are recorded in doc/crossings.rst; the
+power-up, chatter and model benches were not run at the crossings.
 At the slow low-supply hot crossing
 the comparator's input pair leaves saturation at its decision, which widens its
 hysteresis but misses no row (doc/crossings.rst, doc/design_review.rst).
