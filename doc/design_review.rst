@@ -265,8 +265,11 @@ they are built.
        the 1 ms ramp, and the fault caught by a row on the short VDDD-first sequence
        alone (about 140 us). The spread bench measures one lit period instead of two,
        and the top configuration takes ``rshunt=1e12``, which removed a Newton stall at
-       ff_hot (doc/failures.rst).
-     - The CI budget table in the README.
+       ff_hot (doc/failures.rst). That still left CI at 197.3 CPU-minutes, so the benches
+       that judge the powered IP (spread, function, idd, range_switch, chatter) now start
+       from the operating point, which Newton finds from the fitted hints of
+       ``benches/lib/nodesets.sp``; a spread run costs half as much (doc/failures.rst).
+     - The CI budget table in the README and the last clean-clone ``.ci/run`` it names.
 
 Plan numbers that changed
 -------------------------
