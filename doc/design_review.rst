@@ -335,7 +335,7 @@ Supply current by block
 
 Typical corner, 3.3 V, 27 C. The block figures come from each block's own development
 testbench with an ideal 5 uA into its bias diode (not committed); the total is row
-supply_current from the idd bench (the signoff run of cuatrack of 2026-12-25, with the
+supply_current from the idd bench (the last signoff run of cuatrack of 2026-12-25, with the
 power-up detector; 256.8 and 261.6 uA before it).
 
 =================  ============  ==================================
@@ -349,5 +349,5 @@ bias diode         5.0           per channel
 RANGE pull-down    1.0           fast range only, range_float bench
 power-up detector  6.3           blocks bench, schematic
 top, standard      263.6         idd bench, patterns running
-top, fast          268.5         idd bench, patterns running
+top, fast          268.4         idd bench, patterns running
 =================  ============  ==================================

@@ -111,50 +111,51 @@ pattern, to compare. "Typical" is the tt corner, "worst" the worst over tt, ss_c
 ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figures come
 from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `signoff run`
 on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
-caught) after 497 passing tests, and exited 0 in 2143 s wall for `make check` on 8 cores.
-A second clean-clone `.ci/run` of the same day, after a tidy-up of the measurement code,
-gave the same figures in every row (values.csv identical) in 1832 s.
+caught) after 505 passing tests, and exited 0 in 1470 s wall on 8 cores. In that run the
+powered benches (spread, function, idd, range_switch, chatter) started from the operating
+point; the figures agree with the earlier runs of the same day, which started every top
+bench unpowered, within 0.001 points of spread and 0.1 uA of supply current.
 CPU time is per run of the bench at tt. The rows marked "2026-12-24" in that column come
 from `make times` of that day (user time including signoff's own overhead, before the
-power-up detector and READY were added); the others were taken on 2026-12-24 and 25 with
-`signoff sim` beside other runs (see "CI budget"). Model and lfsr give their own `cpu:`
-line, and logic and flow are wall time.
+power-up detector and READY were added); the others are the mean wall time of the
+bench's runs in that CI run, while eight single-threaded runs shared the 8 cores (see
+"CI budget"). Logic and flow are wall time.
 
 | Row | Limit | Typical | Worst | Source | Bench | CPU per run |
 |---|---|---|---|---|---|---|
-| duty_spread | at most 2 points | 0.0007 to 0.033 | 0.662 (ff_hot, standard, 0.8 light) | extraction | spread | 30 to 40 s |
-| duty_nominal | 44 to 56 % | 49.61 to 49.86 | 48.48 to 53.38 (ss_hot) | extraction | spread | 30 to 40 s |
-| duty_spread_mc | at most 3 points | | 0.592 (sample 10, standard, 0.8 light) | extraction | spread | 30 to 40 s |
+| duty_spread | at most 2 points | 0.0007 to 0.033 | 0.662 (ff_hot, standard, 0.8 light) | extraction | spread | 19 s |
+| duty_nominal | 44 to 56 % | 49.61 to 49.86 | 48.48 to 53.38 (ss_hot) | extraction | spread | 19 s |
+| duty_spread_mc | at most 3 points | | 0.592 (sample 10, standard, 0.8 light) | extraction | spread | 19 s |
 | tia_bw_std | at least 150 kHz | 340.6 | 273.7 (ss_hot) | extraction | tia_ac | 40 s (both ranges), 2026-12-24 |
 | tia_bw_fast | at least 400 kHz | 586.0 | 472.1 (ss_hot) | extraction | tia_ac | 40 s (both ranges), 2026-12-24 |
 | channel_bw_fast | at least 400 kHz | 586.1 | 472.1 (ss_hot) | extraction, channel alone | channel_ac | 12 s (both ranges), 2026-12-24 |
 | tia_pm | at least 55 deg | 74.5 to 78.9 | 73.2 (ff_hot) | schematic | tia_loop | 9 s, 2026-12-24 |
 | buf_pm | at least 55 deg | 70.5 | 68.1 (ff_hot) | schematic | buf_loop | 1.2 s, 2026-12-24 |
-| startup | at most 50 us | 15.8 to 25.8 | 26.7 (ss_hot, standard) | extraction | startup | 100 s |
+| startup | at most 50 us | 15.8 to 25.8 | 26.7 (ss_hot, standard) | extraction | startup | 85 s |
 | bias_startup | at most 5 % | 0 | 0.0016 (ss_cold) | schematic | bias_start | 1.0 s, 2026-12-24 |
-| supply_current | at most 450 uA | 263.6 standard, 268.5 fast | (tt only) | extraction | idd | 60 s |
-| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | 175 s |
-| function | 0 errors | 0 | 0 at every corner | extraction | function | 175 s |
-| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | 78 s |
+| supply_current | at most 450 uA | 263.6 standard, 268.4 fast | (tt only) | extraction | idd | 37 s |
+| function_tt | 0 errors | 0, both ranges | (tt only) | extraction | function | 158 s |
+| function | 0 errors | 0 | 0 at every corner | extraction | function | 158 s |
+| range_settle (stretch) | at most 20 us | 13.5 | 14.1 (ss_hot) | extraction | range_switch | 64 s |
 | range_floating_pin (own) | at most 100 mV | 13.1 | 17.1 (ss_hot) | extraction | range_float | 20 s, 2026-12-24 |
 | range_floating_select (own) | RANGEB at least 95 % of VDD | 100 | 100 | extraction | range_float | 20 s, 2026-12-24 |
 | range_pulldown (own) | at most 1.5 uA | 0.98 | 1.20 (ff_hot) | extraction | range_float | 20 s, 2026-12-24 |
 | model_duty | at most 1 point | 0.0020 to 0.055 | 0.057 (ff_hot, fast, 0.8 light) | model against extraction | model | 30 s, 2026-12-24 |
 | model_duty_window (own) | 44 to 56 % | 49.61 to 49.85 | 48.48 to 53.37 (ss_hot, standard) | model | model | 30 s, 2026-12-24 |
-| logic_failures | 0 failures | 0 (13 cases, both ranges) | (one corner) | RTL and model | logic | 64 s wall |
-| logic_reset_unknown | 0 outputs | 0 | (one corner) | RTL | logic | 64 s wall |
-| flow_setup_slack | at least 0 ns | | 38.49 (slow) | routed logic | flow | 195 s wall, 2 cores |
-| flow_hold_slack | at least 0 ns | | 0.110 (fast) | routed logic | flow | 195 s wall, 2 cores |
-| flow_route_violations | 0 | | 0 | routed logic | flow | 195 s wall, 2 cores |
-| power_up_outputs_vddd_first (own) | at most 0 us | 0 | 0 at every corner | extraction | supply_order (VDDD first) | about 75 s |
-| power_up_outputs (own) | at most 0 us | 0 | 0 at every corner, four sequences | extraction | supply_order | about 75 s |
-| power_up_ready (own) | at most 50 us | 0 to 20.6 | 22.0 (ss_hot, dip to 0.5 V) | extraction | supply_order | about 75 s |
-| pgood_vdd_on (own) | at most 2.6 V | 2.450 | 2.450 (ss_cold) | schematic | pgood | 27 s |
-| pgood_vdd_off (own) | at least 2.1 V | 2.299 | 2.298 (ff_hot) | schematic | pgood | 27 s |
-| pgood_hysteresis (own) | at least 50 mV | 151.1 | 149.2 (ff_hot) | schematic | pgood | 27 s |
-| pgood_window (own) | 3 to 7 % | 4.97 to 5.08 | 5.11 (ff_hot) | schematic | pgood | 27 s |
-| chatter (own) | at most 0 extra transitions | 0, both ranges | 0 at every corner, both ranges | extraction | chatter | 82 s |
-| lfsr_bit_errors (stretch) | 0 errors | 0 | 0 at every corner, 0.8 and 1.2 light, both ranges | model and RTL | lfsr | 30 s |
+| logic_failures | 0 failures | 0 (13 cases, both ranges) | (one corner) | RTL and model | logic | 68 s wall |
+| logic_reset_unknown | 0 outputs | 0 | (one corner) | RTL | logic | 68 s wall |
+| flow_setup_slack | at least 0 ns | | 38.49 (slow) | routed logic | flow | 229 s wall, 2 cores |
+| flow_hold_slack | at least 0 ns | | 0.110 (fast) | routed logic | flow | 229 s wall, 2 cores |
+| flow_route_violations | 0 | | 0 | routed logic | flow | 229 s wall, 2 cores |
+| power_up_outputs_vddd_first (own) | at most 0 us | 0 | 0 at every corner | extraction | supply_order (VDDD first) | 72 s |
+| power_up_outputs (own) | at most 0 us | 0 | 0 at every corner, four sequences | extraction | supply_order | 72 s |
+| power_up_ready (own) | at most 50 us | 0 to 20.6 | 22.0 (ss_hot, dip to 0.5 V) | extraction | supply_order | 72 s |
+| pgood_vdd_on (own) | at most 2.6 V | 2.450 | 2.450 (ss_cold) | schematic | pgood | 15 s |
+| pgood_vdd_off (own) | at least 2.1 V | 2.299 | 2.298 (ff_hot) | schematic | pgood | 15 s |
+| pgood_hysteresis (own) | at least 50 mV | 151.1 | 149.2 (ff_hot) | schematic | pgood | 15 s |
+| pgood_window (own) | 3 to 7 % | 4.97 to 5.08 | 5.11 (ff_hot) | schematic | pgood | 15 s |
+| chatter (own) | at most 0 extra transitions | 0, both ranges | 0 at every corner, both ranges | extraction | chatter | 53 s |
+| lfsr_bit_errors (stretch) | 0 errors | 0 | 0 at every corner, 0.8 and 1.2 light, both ranges | model and RTL | lfsr | 32 s |
 
 The drawn channel passes the kit's DRC with no error and matches its schematic in LVS
 (signoff/channel.toml). Its extraction puts 3.2 fF of wiring between IN and the TIA output,
@@ -222,37 +223,39 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25, took 1834 s
-of wall time and 197.3 CPU-minutes of user time (1.5 more of system time), so it misses
-both limits. The run before it took 2145 s and 232.6 CPU-minutes while other simulations
-of ours shared the machine. The table gives each bench's runs in one `make check` and its CPU time per run,
-measured on 2026-12-24 and 25 with `signoff sim` while 3 to 9 other ngspice runs shared
-the 8 cores; a run alone takes about a quarter less (a spread run at tt: 30 s alone, 40 s
-beside eight others).
+time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25, took 1470 s
+of wall time and 149.3 CPU-minutes of user time (1.4 more of system time): both limits
+are met. The two runs before it, with every top bench starting unpowered, took 1834 s and
+197.3 CPU-minutes, and 2145 s and 232.6 CPU-minutes while other simulations of ours shared
+the machine. The table gives each bench's runs in one `make check` and the mean wall time
+of a run in the last CI run, in which eight single-threaded runs shared the 8 cores, so
+wall time is close to CPU time; a run alone takes about a quarter less.
 
 | Bench | Runs per sign-off | CPU per run | CPU-minutes |
 |---|---|---|---|
-| spread | 24 at the corners, 120 mismatch samples at tt | 30 to 40 s | about 85 |
-| function | 8 (4 corners, 2 ranges) | 175 s | 23 |
-| supply_order | 20 (4 corners, 5 sequences), 4 more for the fault m1_gate_on_vddd | 74 s on average | about 30 |
-| startup | 8 | 100 s | 13 |
-| chatter | 8 | 82 s | 11 |
-| range_switch | 4 | 78 s | 5 |
-| model, lfsr | 4 each, plus 4 model runs for the fault ladder_tap_high | 30 to 60 s | about 10 |
-| tia_ac | 4, plus 4 for the fault fast_switch_tap | 40 s | 5 |
-| idd, range_float, pgood, loops, bias_start | 2, 4, 4, 8, 8 | 1 to 60 s | about 6 |
-| flow, logic | 1 each, plus logic for the fault recurrence_tap | 195 s wall on 2 cores, 64 s | about 9 |
-| layout, pytest, signoff/channel.toml | 1 each | | about 5 |
+| spread | 24 at the corners, 120 mismatch samples at tt | 19 s (15 to 36) | 46 |
+| function | 8 (4 corners, 2 ranges) | 158 s | 21 |
+| supply_order | 20 (4 corners, 5 sequences), 4 more for the fault m1_gate_on_vddd | 72 s (47 to 109) | about 28 |
+| model | 24, plus 8 for the fault ladder_tap_high | 42 s | about 23 |
+| startup | 8 | 85 s (39 to 137) | 11 |
+| chatter | 8 | 53 s (36 to 81) | 7 |
+| lfsr | 8 | 32 s | 4 |
+| range_switch | 4 | 64 s | 4 |
+| tia_ac | 4, plus 4 for the fault fast_switch_tap | 50 s | about 7 |
+| idd, range_float, pgood, loops, bias_start | 2, 4, 4, 8, 8 | 0.3 to 40 s | about 6 |
+| flow, logic | 1 each, plus logic for the fault recurrence_tap | 229 s wall on 2 cores, 68 s | about 10 |
+| layout, pytest, signoff/channel.toml | 1 each | | about 4 |
 
-The table adds up to about 200 CPU-minutes, close to the last run's 197.3.
+The table adds up to about 170 minutes of run time, more than the 149.3 CPU-minutes
+measured, because a run's wall time also holds its waits for a shared core.
 
-What the power-up and chatter benches added (about 45 CPU-minutes with their fault)
-outweighs what was saved in the spread bench (one measured period instead of two, about
-15 CPU-minutes). Every top run spends about 20 s of CPU on the unpowered start and the
-wait for READY, which no step limit shortens, and the tightest step control that the
-comparator edges allow (trtol 1; 2 saves a tenth, 3 stops with "timestep too small") sets
-the rest (doc/failures.rst). Meeting the budget needs a cheaper start of every top run
-or fewer devices per extracted channel, not a looser bench.
+The powered benches start from the operating point, which Newton finds in 60 to 240
+iterations from the fitted hints of benches/lib/nodesets.sp (`make nodesets`), instead of
+simulating 29 us of unpowered start and READY wait (about 14 of a spread run's 25 CPU
+seconds at tt alone). The startup and supply_order benches keep the unpowered start,
+which is what they judge. The tightest step control that the comparator edges allow
+(trtol 1; 2 saves a tenth, 3 stops with "timestep too small") sets the rest
+(doc/failures.rst). A bench added later must fit in the 30 CPU-minutes left.
 
 ## Tools
 
