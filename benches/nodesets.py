@@ -17,6 +17,7 @@ its slow way; rerun `make nodesets` after a redraw.
     python3 benches/nodesets.py build/nodesets/spec/start_state > benches/lib/nodesets.sp
 """
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -33,19 +34,26 @@ LEFT_OUT = re.compile(r"rangeb$|\.ib[0-9]$|xbias\.(vn|sr|sx)$|xladder\.")
 
 
 def last_point(path):
+    """Every vector of a wrdata file at its last row. The file holds each node once, but
+    ngspice's `all` repeats the time scale, so edges.read_waveforms, which keys columns by
+    name, does not serve here."""
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
     rows = [line.split() for line in lines[1:] if line.strip()]
     if not rows:
         raise SystemExit(f"{path}: no data rows")
-    return dict(zip(names, map(float, rows[-1])))
+    if len(rows[-1]) != len(names):
+        raise SystemExit(f"{path}: {len(rows[-1])} fields in the last row where the header has {len(names)}")
+    values = [float(field) for field in rows[-1]]
+    if not all(math.isfinite(value) for value in values):
+        raise SystemExit(f"{path}: the last row is not finite")
+    return dict(zip(names, values))
 
 
-def supply(folder):
-    found = re.search(r"^\.param vdd=(\S+)", (folder / "run.sp").read_text(), re.M)
-    if not found:
-        raise SystemExit(f"{folder / 'run.sp'}: no .param vdd")
-    return float(found.group(1))
+def node(state, name, folder):
+    if name not in state:
+        raise SystemExit(f"{folder}: no node {name} in state.txt")
+    return state[name]
 
 
 def main(argv=None):
@@ -56,12 +64,11 @@ def main(argv=None):
     if len(folders) < 2:
         raise SystemExit(f"{args.runs}: fewer than two runs with state.txt")
     states = [last_point(folder / "state.txt") for folder in folders]
-    supplies = np.array([supply(folder) for folder in folders])
+    supplies = np.array([node(state, "vdd", folder) for folder, state in zip(folders, states)])
     if np.ptp(supplies) < 0.1:
         raise SystemExit("the runs span less than 0.1 V of VDD; the fit needs two supplies")
     for folder, state in zip(folders, states):
-        ready = state.get("ready")
-        if ready is None or ready < 0.5 * state.get("vddd", 1.0):
+        if node(state, "ready", folder) < 0.5 * node(state, "vddd", folder):
             raise SystemExit(f"{folder}: READY is not high at the end of the start")
     names = [name for name in states[0] if LABELLED.match(name) and not LEFT_OUT.search(name)]
     if not names:

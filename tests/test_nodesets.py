@@ -22,9 +22,8 @@ NODES = {
 
 def write_run(folder, vdd, ready=1.2):
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(f"* run\n.param vdd={vdd}\n.param vddd=1.2\n")
-    names = ["time", "ready", "vddd", *NODES]
-    values = [29e-6, ready, 1.2, *(a + b * vdd for a, b in NODES.values())]
+    names = ["time", "ready", "vdd", "vddd", *NODES]
+    values = [29e-6, ready, vdd, 1.2, *(a + b * vdd for a, b in NODES.values())]
     rows = [" ".join(f"{value:.6e}" for value in values)]
     (folder / "state.txt").write_text(" ".join(names) + "\n" + "\n".join([rows[0].replace("2.9", "2.8", 1), rows[0]]) + "\n")
 
@@ -62,4 +61,11 @@ def test_refuses_a_start_without_ready(tmp_path):
 def test_refuses_a_missing_run(tmp_path):
     write_run(tmp_path / "tt_fast_0", 3.3)
     with pytest.raises(SystemExit, match="fewer than two runs"):
+        nodesets.main([str(tmp_path)])
+
+
+def test_refuses_a_state_that_is_not_finite(tmp_path):
+    write_run(tmp_path / "tt_fast_0", 3.3)
+    write_run(tmp_path / "ss_cold_fast_0", 2.7, ready=float("nan"))
+    with pytest.raises(SystemExit, match="not finite"):
         nodesets.main([str(tmp_path)])
