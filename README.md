@@ -112,7 +112,8 @@ pattern, to compare. "Typical" is the tt corner, "worst" the worst over tt, ss_c
 ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figures come
 from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `signoff run`
 on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
-caught) after 505 passing tests, and exited 0 in 1470 s wall on 8 cores. In that run the
+caught) after 506 passing tests, and exited 0 in 1371 s wall on 8 cores (the run on
+2e9bfef; an earlier run of the same day on 8c6eb54 gave the same figures in 1470 s). In that run the
 powered benches (spread, function, idd, range_switch, chatter) started from the operating
 point; the figures agree with the earlier runs of the same day, which started every top
 bench unpowered, within 0.001 points of spread and 0.1 uA of supply current.
@@ -224,12 +225,13 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25, took 1470 s
-of wall time and 149.3 CPU-minutes of user time (1.4 more of system time): both limits
-are met. The two runs before it, with every top bench starting unpowered, took 1834 s and
+time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25 on 2e9bfef,
+took 1371 s of wall time and 143.7 CPU-minutes of user time (1.3 more of system time):
+both limits are met. The run before it, on 8c6eb54, took 1470 s and 149.3 CPU-minutes.
+The two runs before those, with every top bench starting unpowered, took 1834 s and
 197.3 CPU-minutes, and 2145 s and 232.6 CPU-minutes while other simulations of ours shared
 the machine. The table gives each bench's runs in one `make check` and the mean wall time
-of a run in the last CI run, in which eight single-threaded runs shared the 8 cores, so
+of a run in the CI run on 8c6eb54, in which eight single-threaded runs shared the 8 cores, so
 wall time is close to CPU time; a run alone takes about a quarter less.
 
 | Bench | Runs per sign-off | CPU per run | CPU-minutes |
@@ -248,7 +250,7 @@ wall time is close to CPU time; a run alone takes about a quarter less.
 | layout, pytest, signoff/channel.toml | 1 each | | about 4 |
 
 The table adds up to about 170 minutes of run time, more than the 149.3 CPU-minutes
-measured, because a run's wall time also holds its waits for a shared core.
+measured in that run, because a run's wall time also holds its waits for a shared core.
 
 The powered benches start from the operating point, which Newton finds in 60 to 240
 iterations from the fitted hints of benches/lib/nodesets.sp (`make nodesets`; operating
