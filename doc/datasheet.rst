@@ -51,7 +51,8 @@ Pins
      - Common ground and substrate
    * - VBG
      - analog in
-     - 1.2 V reference from the chip's bandgap (the benches drive it through 1 kOhm)
+     - 1.2 V reference from the chip's bandgap (the benches drive it through 1 kOhm).
+       While below 1.2 V it must stay at or above 0.49 VDD (see Power-up)
    * - RANGE
      - digital in, VDD level
      - Low or floating: standard range. High (VDD): fast range. 1 uA pull-down to VSS
@@ -65,7 +66,8 @@ Pins
    * - READY
      - digital out, VDDD level
      - High once VDD, the bias and both references are good and the channels have
-       recovered (see Power-up); the outputs are valid only while it is high
+       recovered, with VBG at 1.2 V (see Power-up); the outputs are valid only while it is
+       high
 
 Operating conditions
 --------------------
@@ -130,11 +132,22 @@ PGOOD on VDDD. Any failed check empties the timer and drops READY at once. Each 
 the AND of its comparator and READY on VDDD, so every output is low while READY is low,
 while VDD is absent and while VDDD comes up before VDD.
 
+Every check is referred to VBG: VDD is compared with VBG/0.49 (VBG/0.522 once good), and
+VREF and VTH with fractions of VBG. Nothing checks VBG against a level of its own, so the
+thresholds and windows below hold only with VBG at 1.2 V. While VBG is below 1.2 V, at
+power-up and on recovery from a VDD dip, it must stay at or above 0.49 VDD; then the
+supply check reads bad until VBG has reached 1.2 V. A VBG that rises after VDD, or more
+slowly than 0.49 VDD, breaks this. Two cases fail: VBG ramped from 0 V in step with VDD
+on a slow ramp, and VBG rising only once VDD is up. In both the supply check reads good
+while VBG is below 0.49 VDD, the windows pass on the low references, and PGOOD rises far
+below 2.45 V of VDD or with VREF and VTH far below their targets. READY can then be high
+while the outputs are wrong.
+
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Four corners
+     - Four corners, VBG at 1.2 V
    * - VDD rising threshold
      - 2.448 to 2.450 V
    * - VDD falling threshold
@@ -156,7 +169,9 @@ while VDD is absent and while VDDD comes up before VDD.
 
 The figures come from the pgood bench (detector alone) and the supply_order bench (whole
 IP, extracted channel, five sequences) at the four corners, in the signoff run of cuatrack
-of 2026-12-25.
+of 2026-12-25. The pgood bench holds VBG at 1.2 V; the supply_order bench drives it as
+min(1.2 V, 0.6 VDD), which reaches 1.2 V at 2 V of VDD, below both VDD thresholds. Neither
+bench drives VBG below 0.49 VDD, so no figure here covers the failing cases.
 Below about 0.63 V of VDDD no hv device on VDDD conducts, and OUT and READY float at about
 0.6 VDDD; logic on such a low VDDD is outside the operating range.
 
@@ -318,13 +333,18 @@ Integration notes
 * VDDD must be the 1.2 V core supply of the logic that reads OUT_M1, OUT_M2 and OUT_INC.
   Each output was simulated driving one kit inverter input.
 * VBG is the chip's 1.2 V reference. VREF and VTH follow it as 9/12 and 13/12 of VBG.
-* In a larger deck, start the IP unpowered: VDD, VDDD, VBG and RANGE as PWL sources from
-  0 V at time zero to their values in 1 us or more, a transient with ``uic``, and the
-  options ``method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu``. From 0 V ngspice finds no
-  DC operating point of the whole IP, because each comparator's hysteresis latch sits on
-  its TIA output; with the hints of ``benches/lib/nodesets.sp`` (our harness's node names,
-  each as a + b*VDD) Newton finds it, as the project's powered benches do. Use an output
-  only once READY is high (up to 23 us after the ramp). KLU is not for ``.noise``.
+  The chip's bandgap must keep VBG at or above 0.49 VDD while VBG is below 1.2 V, or
+  READY can rise with VDD or the references far below their values (see Power-up).
+* In a larger deck, start the IP unpowered: VDD, VDDD and RANGE as PWL sources from 0 V at
+  time zero to their values in 1 us or more, and VBG as a source that stays at or above
+  0.49 VDD until it reaches 1.2 V, such as the supply_order bench's B source
+  ``v = min(1.2, 0.6*max(v(vdd), 0))``, never a ramp in step with VDD; a transient with
+  ``uic``, and the options ``method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu``. From
+  0 V ngspice finds no DC operating point of the whole IP, because each comparator's
+  hysteresis latch sits on its TIA output; with the hints of ``benches/lib/nodesets.sp``
+  (our harness's node names, each as a + b*VDD) Newton finds it, as the project's powered
+  benches do. Use an output only once READY is high (up to 23 us after the ramp). KLU is
+  not for ``.noise``.
 * Wait for READY after power-up and after any VDD dip; the outputs are held low before.
 * For small-signal figures, use a small current step on the diode node and the step
   response, or nodesets from the dark state of a transient, as the model bench does.

@@ -270,6 +270,11 @@ they are built.
        from the operating point, which Newton finds from the fitted hints of
        ``benches/lib/nodesets.sp``; a spread run costs half as much (doc/failures.rst).
      - The CI budget table in the README and the last clean-clone ``.ci/run`` it names.
+   * - H3
+     - READY rises early when VBG lags VDD: every check is referred to VBG.
+     - moderate
+     - None in the circuit; the datasheet requires VBG at or above 0.49 VDD below 1.2 V.
+     - None: no bench drives VBG below 0.49 VDD.
 
 Plan numbers that changed
 -------------------------

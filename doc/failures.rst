@@ -205,6 +205,15 @@ Power-up detector
   runs at once), the eight runs took 136 CPU-s instead of 274 with the same duty cycles
   to 1e-4 points. In a ``signoff sim`` of 8 mismatch samples at tt and 0.8 light, sample
   4 needed source stepping in both ranges (2 of 18 runs), which converged.
+* **Every detector check is referred to VBG.** The supply check compares 0.49 VDD with
+  VBG, and the windows compare VREF and VTH with fractions of VBG; nothing checks VBG's
+  own level. In transients of the whole top with VBG ramped with VDD on a slow ramp, or
+  rising after VDD, PGOOD rose with VDD or the references far below their values and
+  READY was high while outputs were wrong. Those runs are not among the project's
+  benches: the pgood bench holds VBG at 1.2 V, and the supply_order bench drives
+  min(1.2 V, 0.6 VDD), which never falls below 0.49 VDD. Fix: none in the circuit, since
+  no row binds below 2.7 V of VDD; the datasheet and README state that VBG must stay at
+  or above 0.49 VDD until it reaches 1.2 V.
 
 Slow edges
 ----------

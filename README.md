@@ -38,7 +38,10 @@ VREF and VTH lie within 5 % of their targets, and then only after a 2.4 pF timer
 (15 to 23 us over the corners), which covers the TIAs' recovery from the rail. OUT_M1,
 OUT_M2 and OUT_INC are each the AND of the channel's comparator and READY, drawn on VDDD,
 so they are low whenever READY is low or VDD is absent, whatever the light. Logic should
-ignore the outputs while READY is low.
+ignore the outputs while READY is low. Every check is referred to VBG, so these thresholds
+and windows hold only with VBG at 1.2 V: while below 1.2 V, VBG must stay at or above
+0.49 VDD, or PGOOD and READY can rise with VDD or the references far below their values
+(a VBG ramped with VDD on a slow ramp, or rising after VDD; see the datasheet, Power-up).
 
 ## Channel layout
 
@@ -78,8 +81,13 @@ powered IP (spread, function, idd, range_switch, chatter) start from that operat
 and still check the state and wait 30 us for their lights; the startup and supply_order
 benches, and an integrator's larger deck, start the IP unpowered:
 
-- VDD, VDDD, VBG and RANGE as PWL sources from 0 V at time zero to their values in 1 us
-  or more, so the transient's own operating point is the unpowered circuit;
+- VDD, VDDD and RANGE as PWL sources from 0 V at time zero to their values in 1 us or
+  more, so the transient's own operating point is the unpowered circuit;
+- VBG as a source that stays at or above 0.49 VDD until it reaches 1.2 V, such as the
+  supply_order bench's `v = min(1.2, 0.6*max(v(vdd), 0))`, never a ramp in step with VDD
+  (the power-up detector's checks hold only with VBG at 1.2 V). The startup bench ramps
+  VBG with VDD over 10 us, shorter than the timer, so it does not exercise this
+  condition;
 - options `method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu`. With the extracted channel
   the default solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU
   ran the same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for
