@@ -121,7 +121,8 @@ ss_hot and ff_hot (and the 20 mismatch samples where the row has them). The figu
 from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `signoff run`
 on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
 caught) after 506 passing tests, and exited 0 in 1371 s wall on 8 cores (the run on
-2e9bfef; an earlier run of the same day on 8c6eb54 gave the same figures in 1470 s). In that run the
+2e9bfef; runs of the same day on 8c6eb54 and on 29ffe4c gave the same figures in 1470 s
+and 1893 s). In that run the
 powered benches (spread, function, idd, range_switch, chatter) started from the operating
 point; the figures agree with the earlier runs of the same day, which started every top
 bench unpowered, within 0.001 points of spread and 0.1 uA of supply current.
@@ -233,9 +234,18 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25 on 2e9bfef,
-took 1371 s of wall time and 143.7 CPU-minutes of user time (1.3 more of system time):
-both limits are met. The run before it, on 8c6eb54, took 1470 s and 149.3 CPU-minutes.
+time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25 on 29ffe4c,
+took 1893 s of wall time and 199.3 CPU-minutes of user time (1.1 more of system time):
+both limits are missed. Its benches are those of 2e9bfef, whose run took 1371 s and 143.7
+CPU-minutes (1.3 of system time) and met both; 29ffe4c changed documents only. In the
+29ffe4c run a spread run took 25.9 s on average (19 to 51), a function run 204 s and a
+startup run 123 s (wall time from each run's files), against 19, 158 and 85 s in the
+8c6eb54 run of the table below; the spread deck at tt in the standard range, run alone
+after it, took 23.2 CPU-s, more than a shared spread run took in the 8c6eb54 run, while
+supply_order runs took about as long as before (75 s against 72). The cause of the
+slowdown was not found; with the benches unchanged, it lies in the machine or its load,
+and the budget stays missed until a run meets it. The run before 2e9bfef, on 8c6eb54,
+took 1470 s and 149.3 CPU-minutes.
 The two runs before those, with every top bench starting unpowered, took 1834 s and
 197.3 CPU-minutes, and 2145 s and 232.6 CPU-minutes while other simulations of ours shared
 the machine. The table gives each bench's runs in one `make check` and the mean wall time
