@@ -85,9 +85,8 @@ benches, and an integrator's larger deck, start the IP unpowered:
   more, so the transient's own operating point is the unpowered circuit;
 - VBG as a source that stays at or above 0.49 VDD until it reaches 1.2 V, such as the
   supply_order bench's `v = min(1.2, 0.6*max(v(vdd), 0))`, never a ramp in step with VDD
-  (the power-up detector's checks hold only with VBG at 1.2 V). The startup bench ramps
-  VBG with VDD over 10 us, shorter than the timer, so it does not exercise this
-  condition;
+  (see READY above). The startup bench ramps VBG with VDD over 10 us, shorter than the
+  timer, so it does not exercise this condition;
 - options `method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu`. With the extracted channel
   the default solver spent 812 of 1033 s factoring in one spread run at ss_cold, and KLU
   ran the same deck in 92 s with the same duty cycles to 1e-4 points. KLU is not for
@@ -122,10 +121,10 @@ from `.ci/run` on a clean clone with an empty HOME of 2026-12-25, which ran `sig
 on signoff/cuatrack.toml and signoff/channel.toml (both SIGNOFF PASS, every planted fault
 caught) after 506 passing tests, and exited 0 in 1371 s wall on 8 cores (the run on
 2e9bfef; runs of the same day on 8c6eb54 and on 29ffe4c gave the same figures in 1470 s
-and 1893 s). In that run the
-powered benches (spread, function, idd, range_switch, chatter) started from the operating
-point; the figures agree with the earlier runs of the same day, which started every top
-bench unpowered, within 0.001 points of spread and 0.1 uA of supply current.
+and 1893 s). In that run the powered benches (spread, function, idd, range_switch,
+chatter) started from the operating point; the figures agree with the earlier runs of the
+same day, which started every top bench unpowered, within 0.001 points of spread and
+0.1 uA of supply current.
 CPU time is per run of the bench at tt. The rows marked "2026-12-24" in that column come
 from `make times` of that day (user time including signoff's own overhead, before the
 power-up detector and READY were added); the others are the mean wall time of the
