@@ -233,8 +233,9 @@ plots from the run's folders.
 ## CI budget
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes of user
-time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25 on 29ffe4c,
-took 1893 s of wall time and 199.3 CPU-minutes of user time (1.1 more of system time):
+time. The last `.ci/run` on a clean clone with an empty HOME, of 2026-12-25 on be240ef,
+took 1949 s of wall time and 207.8 CPU-minutes of user time (1.1 more of system time),
+with the same figures; the one before it, on 29ffe4c, took 1893 s and 199.3 CPU-minutes:
 both limits are missed. Its benches are those of 2e9bfef, whose run took 1371 s and 143.7
 CPU-minutes (1.3 of system time) and met both; 29ffe4c changed documents only. In the
 29ffe4c run a spread run took 25.9 s on average (19 to 51), a function run 204 s and a
